@@ -1,0 +1,250 @@
+# zuiver-rows row template: every number of the row, for tclsh, Magic, OpenROAD and netgen
+
+namespace eval zr {
+    # library and kit
+    variable library zr
+    variable kit sky130A
+    variable grid 0.005
+
+    # site and row
+    variable site zr_site
+    variable site_width 0.46
+    variable row_height 2.38
+    variable tracks 7
+
+    # routing tracks: li1 and met2 vertical, met1 horizontal
+    variable li1_pitch 0.46
+    variable li1_offset 0.23
+    variable met1_pitch 0.34
+    variable met1_offset 0.17
+    variable met2_pitch 0.46
+    variable met2_offset 0.23
+
+    # rails, centred on y = 0 (VGND) and y = row_height (VPWR)
+    variable rail_width 0.48
+
+    # pin points (0.23 + 0.46 i, 0.17 + 0.34 j); j = 0 and 6 lie under the rails
+    variable pin_rows {1 2 3 4 5}
+
+    # wells and implants: {bottom top} in every cell, so abutment leaves no gap or notch. A tap swaps nsdm and
+    # psdm, and the 0.38 um between them keeps a tap's implants from meeting its neighbours' at a corner.
+    variable nwell {1.19 2.38}
+    variable nwell_beyond_side 0.19
+    variable nsdm {0.0 1.0}
+    variable psdm {1.38 2.38}
+    variable hvtp {1.19 2.38}
+
+    # device rows: N diffusion grows up from its bottom edge, P diffusion down from its top edge, so that
+    # the li1 of a contact keeps 0.17 um from the li1 under the rails
+    variable ndiff_bottom 0.275
+    variable pdiff_top 2.105
+
+    # base devices: one drawn width, one length per device type (doc/studies/length.md)
+    variable base_w 0.36
+    variable nfet_l 0.18
+    variable pfet_l 0.15
+
+    # tie cells: their own W and L on the regular models
+    variable tie_w 0.42
+    variable tie_l 0.15
+
+    # gencells and the models that Magic extracts them as
+    variable nfet_gencell sky130_fd_pr__nfet_01v8
+    variable pfet_gencell sky130_fd_pr__pfet_01v8_hvt
+    variable nfet_gate_type scnfet
+    variable pfet_gate_type scpfethvt
+    variable special_below_w 0.42
+    variable models {
+        nfet {special sky130_fd_pr__special_nfet_01v8 regular sky130_fd_pr__nfet_01v8}
+        pfet {special sky130_fd_pr__special_pfet_01v8_hvt regular sky130_fd_pr__pfet_01v8_hvt}
+    }
+
+    # gencell overrides: 0.46 um contacted pitch at L = 0.18, no gate contacts, no source or drain vias,
+    # and no nwell of its own around a pfet (the row draws one)
+    variable gencell_overrides {
+        wmin 0.36 gate_to_diffcont 0.14 min_effl 0.18 min_allc 0.18
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0 guard 0 dev_sub_type {}
+    }
+
+    # where the gencell puts a source or drain contact and its li1: contact centre from the gate edge, and
+    # li1 beyond the diffusion's ends
+    variable gencell_gate_to_contact 0.14
+    variable gencell_li_beyond_diff 0.02
+
+    # contacts
+    variable licon_size 0.17
+    variable mcon_size 0.17
+
+    # the small gmin shared by the characteriser, the benches and signoff
+    variable gmin 1e-15
+
+    # the corners, named as the kit's Liberty files
+    variable corners {
+        tt_025C_1v80 {process tt vdd 1.80 temp 25}
+        ss_100C_1v60 {process ss vdd 1.60 temp 100}
+        ff_n40C_1v95 {process ff vdd 1.95 temp -40}
+    }
+
+    # set by zr::read_kit from the kit's Magic tech file
+    variable tech_file ""
+    variable tap_reach_um ""
+    variable tap_pitch_sites ""
+}
+
+proc zr::nm {microns} {
+    return [expr {round($microns * 1000.0)}]
+}
+
+proc zr::on_grid {microns} {
+    variable grid
+    return [expr {[zr::nm $microns] % [zr::nm $grid] == 0}]
+}
+
+proc zr::tech_path {kit} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the Magic tech file of $kit can't be found"
+    }
+    return [file join $env(PDK_ROOT) $kit libs.tech magic $kit.tech]
+}
+
+# The latch-up reach as Magic measures it: the rule's grow steps from the tap contact's edge, plus half the
+# contact, in nm. The text of each rule must give the same distance.
+proc zr::read_tap_rule {path} {
+    if {![file readable $path]} {
+        error "the Magic tech file $path is not there"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set style_unit ""
+    set layers [dict create]
+    set current ""
+    set contact_nm [dict create]
+    set rules [dict create]
+    set pending ""
+    foreach line $lines {
+        set line [string trim $line]
+        if {$pending ne ""} {
+            append pending " " $line
+            if {[string index $line end] eq "\\"} {
+                set pending [string range $pending 0 end-1]
+                continue
+            }
+            set line $pending
+            set pending ""
+        } elseif {[string match "cifmaxwidth *" $line] && [string index $line end] eq "\\"} {
+            set pending [string range $line 0 end-1]
+            continue
+        }
+        if {[regexp {^style\s+drc(\s|$)} $line]} {
+            set style_unit drc
+        } elseif {[regexp {^style\s} $line]} {
+            set style_unit ""
+        }
+        if {$style_unit eq "drc" && [regexp {^scalefactor\s+(\S+)\s+nanometers$} $line -> scale]} {
+            if {$scale != 10} {
+                error "$path: the drc style's scalefactor is $scale, which this reader does not know"
+            }
+        }
+        if {$style_unit eq "drc" && [regexp {^templayer\s+(\S+)\s+(\S+)$} $line -> name from]} {
+            set current $name
+            dict set layers $name [dict create from $from steps {} reach ""]
+            continue
+        }
+        if {[regexp {^(layer|templayer|style|end)(\s|$)} $line]} {
+            set current ""
+        }
+        if {$current ne ""} {
+            if {[regexp {^grow\s+(\S+)$} $line -> step]} {
+                if {![string is integer -strict $step] || $step <= 0} {
+                    error "$path: templayer $current has a grow step '$step' that is no whole number of nm"
+                }
+                dict with layers $current { lappend steps $step }
+            } elseif {[regexp {^and-not\s+(\S+)$} $line -> other] && [string match *_reach $other]} {
+                dict set layers $current reach $other
+            }
+        }
+        if {[regexp {^width\s+([np]sc)/li\s+(\S+)\s+"[^"]*\(licon\.1\)"} $line -> type size]} {
+            dict set contact_nm $type $size
+        }
+        if {[regexp {^cifmaxwidth\s+(\S+)\s+0\s+bend_illegal\s+"(.*)"$} $line -> missing text]} {
+            if {[regexp {\((LU\.[23])\)} $text -> rule]} {
+                dict set rules $rule [dict create missing $missing text $text]
+            }
+        }
+    }
+
+    set found [dict create]
+    foreach {rule contact} {LU.2 psc LU.3 nsc} {
+        if {![dict exists $rules $rule]} {
+            error "$path has no $rule rule"
+        }
+        set text [dict get $rules $rule text]
+        if {![regexp {<\s*([0-9]+(?:\.[0-9]+)?)\s*um} $text -> stated]} {
+            error "$path: the $rule rule's text gives no distance: $text"
+        }
+        set missing [dict get $rules $rule missing]
+        if {![dict exists $layers $missing] || [dict get $layers $missing reach] eq ""} {
+            error "$path: the $rule rule's layer $missing is not defined as diffusion less a reach layer"
+        }
+        set reach [dict get $layers $missing reach]
+        if {![dict exists $layers $reach] || [llength [dict get $layers $reach steps]] == 0} {
+            error "$path: the $rule reach layer $reach has no grow steps"
+        }
+        if {![string match "*$contact*" [dict get $layers $reach from]]} {
+            error "$path: the $rule reach layer $reach does not start from the $contact contact"
+        }
+        if {![dict exists $contact_nm $contact]} {
+            error "$path has no width rule for the $contact contact (licon.1)"
+        }
+        set grown 0
+        foreach step [dict get $layers $reach steps] { incr grown $step }
+        set reach_nm [expr {$grown + [dict get $contact_nm $contact] / 2}]
+        if {$reach_nm != [zr::nm $stated]} {
+            error "$path: $rule says $stated um, but its reach layer grows [expr {$grown / 1000.0}] um from a [expr {[dict get $contact_nm $contact] / 1000.0}] um contact"
+        }
+        dict set found $rule $reach_nm
+    }
+    if {[dict get $found LU.2] != [dict get $found LU.3]} {
+        error "$path: LU.2 reaches [dict get $found LU.2] nm and LU.3 [dict get $found LU.3] nm; the template needs one tap rule"
+    }
+    return [expr {[dict get $found LU.2] / 1000.0}]
+}
+
+# Taps at a pitch of P sites leave no point of a row farther than P * site / 2 from a tap contact centre, measured
+# as Magic's square grow measures. P is the largest whole number for which that is within the reach.
+proc zr::tap_pitch {reach_um site_um} {
+    set reach [zr::nm $reach_um]
+    set site [zr::nm $site_um]
+    if {$reach <= 0 || $site <= 0} {
+        error "tap pitch needs a positive reach and site, not $reach_um and $site_um"
+    }
+    set pitch [expr {(2 * $reach) / $site}]
+    if {$pitch < 1} {
+        error "a reach of $reach_um um covers no site of $site_um um"
+    }
+    return $pitch
+}
+
+proc zr::read_kit {{kit ""} {path ""}} {
+    variable tech_file
+    variable tap_reach_um
+    variable tap_pitch_sites
+    variable site_width
+    if {$kit eq ""} {
+        set kit $zr::kit
+    }
+    if {$path eq ""} {
+        set path [zr::tech_path $kit]
+    }
+    set reach [zr::read_tap_rule $path]
+    set zr::kit $kit
+    set tech_file $path
+    set tap_reach_um $reach
+    set tap_pitch_sites [zr::tap_pitch $reach $site_width]
+    return $tap_pitch_sites
+}
+
+zr::read_kit

@@ -1,0 +1,106 @@
+# row template
+source tech/zr_template.tcl
+
+proc template_scratch {name} {
+    set folder [file join build tests template]
+    file mkdir $folder
+    return [file join $folder $name]
+}
+
+# a copy of the kit's tech file with one edit: a regsub pattern and its replacement
+proc edited_tech {name pattern replacement} {
+    set handle [open [zr::tech_path sky130A]]
+    set text [read $handle]
+    close $handle
+    if {![regsub -all -line $pattern $text $replacement text]} {
+        error "the edit $pattern found nothing in the tech file"
+    }
+    set path [template_scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+case template/grid {
+    foreach name {nwell_beyond_side site_width row_height li1_pitch li1_offset met1_pitch met1_offset met2_pitch met2_offset rail_width
+                  ndiff_bottom pdiff_top base_w nfet_l pfet_l tie_w tie_l licon_size mcon_size} {
+        expect {[zr::on_grid [set zr::$name]]} "$name = [set zr::$name]"
+    }
+    foreach name {nwell nsdm psdm hvtp} {
+        foreach value [set zr::$name] {
+            expect {[zr::on_grid $value]} "$name edge $value"
+        }
+    }
+}
+
+case template/on_grid_limit {
+    expect {[zr::on_grid 0.46]}
+    expect {![zr::on_grid 0.461]}
+    expect {![zr::on_grid 0.004]}
+}
+
+case template/seven_tracks {
+    expect {$zr::tracks == 7}
+    expect {[zr::nm $zr::row_height] == $zr::tracks * [zr::nm $zr::met1_pitch]}
+    expect {[zr::nm $zr::met1_offset] * 2 == [zr::nm $zr::met1_pitch]}
+    expect {[zr::nm $zr::li1_pitch] == [zr::nm $zr::site_width]}
+    expect {[zr::nm $zr::met2_offset] * 2 == [zr::nm $zr::site_width]}
+}
+
+case template/tap_rule_from_kit {
+    expect {[zr::read_tap_rule [zr::tech_path sky130A]] == 15.0}
+    expect {$zr::tap_pitch_sites == 65}
+}
+
+# reach / (site / 2) rounded down: 15.0 um covers 65.2 half-sites
+case template/tap_pitch_limits {
+    expect {[zr::tap_pitch 15.0 0.46] == 65}
+    expect {[zr::tap_pitch 14.95 0.46] == 65}
+    expect {[zr::tap_pitch 14.945 0.46] == 64}
+    expect {[zr::tap_pitch 15.18 0.46] == 66}
+    expect {[zr::tap_pitch 15.175 0.46] == 65}
+    expect_error "*covers no site*" { zr::tap_pitch 0.2 0.46 }
+    expect_error "*positive*" { zr::tap_pitch 15.0 0 }
+}
+
+case template/tech_missing_lu2 {
+    set path [edited_tech no_lu2.tech {^.*\(LU\.2\)".*$} {}]
+    expect_error "*no_lu2.tech*has no LU.2 rule*" { zr::read_tap_rule $path }
+}
+
+case template/tech_missing_lu3 {
+    set path [edited_tech no_lu3.tech {^.*\(LU\.3\)".*$} {}]
+    expect_error "*no_lu3.tech*has no LU.3 rule*" { zr::read_tap_rule $path }
+}
+
+case template/tech_garbled_step {
+    set path [edited_tech garbled_step.tech {^ grow 635$} { grow 6x5}]
+    expect_error "*garbled_step.tech*grow step '6x5'*" { zr::read_tap_rule $path }
+}
+
+case template/tech_garbled_text {
+    set path [edited_tech garbled_text.tech {must be < 15\.0um \(LU\.3\)} {must be short (LU.3)}]
+    expect_error "*garbled_text.tech*LU.3 rule's text gives no distance*" { zr::read_tap_rule $path }
+}
+
+# a text that disagrees with its reach layer by one step of 0.1 um
+case template/tech_text_disagrees {
+    set path [edited_tech disagree.tech {must be < 15\.0um \(LU\.2\)} {must be < 15.1um (LU.2)}]
+    expect_error "*disagree.tech*LU.2 says 15.1 um*grows 14.915 um*" { zr::read_tap_rule $path }
+}
+
+case template/tech_reach_unequal {
+    set path [edited_tech unequal.tech {^ grow 945$} { grow 1045}]
+    expect_error "*unequal.tech*LU.3 says 15.0 um*" { zr::read_tap_rule $path }
+}
+
+case template/tech_not_there {
+    expect_error "*nowhere.tech is not there*" { zr::read_tap_rule [template_scratch nowhere.tech] }
+}
+
+case template/kit_nokit {
+    set before [list $zr::kit $zr::tap_pitch_sites]
+    expect_error "*nokit/libs.tech/magic/nokit.tech is not there*" { zr::read_kit nokit }
+    expect {[list $zr::kit $zr::tap_pitch_sites] eq $before}
+}
