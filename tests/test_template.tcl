@@ -104,3 +104,30 @@ case template/kit_nokit {
     expect_error "*nokit/libs.tech/magic/nokit.tech is not there*" { zr::read_kit nokit }
     expect {[list $zr::kit $zr::tap_pitch_sites] eq $before}
 }
+
+# signoff's re-simulation must use the template's gmin
+proc toml_gmin {text} {
+    set found [regexp -all -inline -line {^options\s*=\s*"[^"]*"} $text]
+    if {[llength $found] != 1} {
+        error "no single options line in \[spice\]"
+    }
+    if {![regexp {\ygmin=([^\s"]+)} [lindex $found 0] -> gmin] || ![string is double -strict $gmin]} {
+        error "no gmin in [lindex $found 0]"
+    }
+    return $gmin
+}
+
+case template/gmin_shared_with_signoff {
+    set handle [open signoff/zr.toml]
+    set text [read $handle]
+    close $handle
+    expect {[toml_gmin $text] == $zr::gmin} "signoff/zr.toml has [toml_gmin $text], the template $zr::gmin"
+}
+
+case template/gmin_reader_limits {
+    expect {[toml_gmin {options = "gmin=1e-15"}] == 1e-15}
+    expect {[toml_gmin {options = "reltol=1e-4 gmin=2e-15"}] != 1e-15}
+    expect_error "*no gmin*" { toml_gmin {options = "reltol=1e-4"} }
+    expect_error "*no gmin*" { toml_gmin {options = "gmin=1e-1x5"} }
+    expect_error "*no single options*" { toml_gmin "options = \"gmin=1e-15\"\noptions = \"gmin=1e-12\"" }
+}
