@@ -25,17 +25,24 @@ build/lef/zr_site.lef: tech/site_lef.tcl tech/zr_template.tcl
 	@mkdir -p build/lef
 	tclsh tech/site_lef.tcl $@
 
-# refresh the committed LEF from the built views
-update-views: views
+# the length study's report; one ngspice process and thread a deck
+study: build/studies/length/length.md
+
+build/studies/length/length.md: studies/length/length.tcl tech/zr_template.tcl
+	tclsh studies/length/length.tcl report
+
+# refresh the committed views and reports from the built ones
+update-views: views study
 	cp build/lef/*.lef lef/
+	cp build/studies/length/length.md doc/studies/length.md
 
 unit-tests: views
 	tclsh tests/run.tcl
 
-signoff: views
+signoff: views study
 	signoff run signoff/zr.toml
 
-test: unit-tests
+test: unit-tests study
 	signoff run signoff/zr.toml
 
 clean:

@@ -35,7 +35,7 @@ that the part which covers the finding comes later, and the part is listed in ``
      - The grid fault and the QA grid check are not built yet
    * - 6. ngspice's default gmin swamps the leakage being compared
      - medium
-     - One gmin of 1e-15 S (``zr::gmin``, and ``[spice] options`` in ``signoff/zr.toml``). Unused pairs touch
+     - One gmin of 1e-18 S, from the length study (``zr::gmin``, and ``[spice] options`` in ``signoff/zr.toml``). Unused pairs touch
        only rail columns.
      - The gmin table of ``doc/studies/length.md``. The extra-junction test and the via-map constraint are
        not built yet.

@@ -76,7 +76,7 @@ namespace eval zr {
     variable mcon_size 0.17
 
     # the small gmin shared by the characteriser, the benches and signoff
-    variable gmin 1e-15
+    variable gmin 1e-18
 
     # the corners, named as the kit's Liberty files
     variable corners {
