@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] zr.tcl]
 # same drawing mirrored about the row's middle, so the pfet diode holds the gate high and the nfet pulls LO down.
 proc zr::tie_cell {name output} {
     zr::begin_cell $name 3 [expr {$output eq "HI" ? "CORE TIEHIGH" : "CORE TIELOW"}]
-    zr::li_rails
     set mirror [expr {$output eq "LO"}]
     set w $zr::tie_w
     set l $zr::tie_l
@@ -30,7 +29,8 @@ proc zr::tie_cell {name output} {
     set contact_y 1.10
     set pad_bottom [expr {$contact_y - $half - 0.08}]
     set pad_top [expr {$contact_y + $half + 0.08}]
-    zr::tie_paint $mirror locali [expr {$source - $half}] 0.0 [expr {$source + $half}] $li_bottom
+    zr::tie_paint $mirror locali [expr {$source - $half}] $zr::edge_li [expr {$source + $half}] $li_bottom
+    zr::rail_contact [expr {$mirror ? "VPWR" : "VGND"}] $source
     zr::tie_paint $mirror locali [expr {$drain - $half}] $li_top [expr {$drain + $half}] $pad_top
     zr::tie_paint $mirror locali [expr {$x - $half}] $pad_bottom [expr {$drain + $half}] $pad_top
     zr::tie_paint $mirror poly [expr {$x - $half - 0.05}] $pad_bottom [expr {$x + $half + 0.05}] $pad_top
@@ -38,7 +38,8 @@ proc zr::tie_cell {name output} {
 
     # output device: source to its rail, drain to the pin point at site 2, track 5
     set top_li_top [expr {$zr::pdiff_top + $zr::gencell_li_beyond_diff}]
-    zr::tie_paint $mirror locali [expr {$source - $half}] $top_li_top [expr {$source + $half}] $zr::row_height
+    zr::tie_paint $mirror locali [expr {$source - $half}] $top_li_top [expr {$source + $half}] [expr {$zr::row_height - $zr::edge_li}]
+    zr::rail_contact [expr {$mirror ? "VGND" : "VPWR"}] $source
     set pin_x [zr::site_centre 2]
     set pin_y [expr {$zr::met1_offset + 5 * $zr::met1_pitch}]
     zr::tie_paint $mirror locali [expr {$drain - $half}] [expr {$pin_y - $half}] [expr {$pin_x + $half}] [expr {$pin_y + $half}]

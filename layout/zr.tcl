@@ -92,16 +92,11 @@ proc zr::begin_cell {name sites {class CORE} {tap 0}} {
     }
 }
 
-# li1 under both rails, joined to them by one mcon a site
-proc zr::li_rails {} {
-    set half [expr {$zr::licon_size / 2.0}]
-    set sites [expr {round($zr::cell_width / $zr::site_width)}]
-    foreach y [list 0.0 $zr::row_height] {
-        zr::paint_rect locali 0 [expr {$y - $half}] $zr::cell_width [expr {$y + $half}]
-        for {set site 0} {$site < $sites} {incr site} {
-            zr::contact viali [zr::site_centre $site] $y
-        }
-    }
+# an mcon from li1 at x onto a rail, with the rail's branch over it; the caller's li1 reaches zr::edge_li
+proc zr::rail_contact {net x} {
+    lassign [zr::rail_mcon $net $x] mcon branch
+    zr::paint_rect viali {*}$mcon
+    zr::paint_rect metal1 {*}$branch
 }
 
 proc zr::site_centre {site} {

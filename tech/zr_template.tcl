@@ -20,8 +20,12 @@ namespace eval zr {
     variable met2_pitch 0.46
     variable met2_offset 0.23
 
-    # rails, centred on y = 0 (VGND) and y = row_height (VPWR)
+    # rails, centred on y = 0 (VGND) and y = row_height (VPWR). li1 keeps edge_li and an mcon edge_mcon from
+    # the row's edge, so that facing rows keep the li1 and mcon spacings, and the rail grows a branch over each
+    # mcon onto it (zr::rail_mcon).
     variable rail_width 0.48
+    variable edge_li 0.085
+    variable edge_mcon 0.095
 
     # pin points (0.23 + 0.46 i, 0.17 + 0.34 j); j = 0 and 6 lie under the rails
     variable pin_rows {1 2 3 4 5}
@@ -98,6 +102,26 @@ proc zr::nm {microns} {
 proc zr::on_grid {microns} {
     variable grid
     return [expr {[zr::nm $microns] % [zr::nm $grid] == 0}]
+}
+
+# An mcon at x onto a rail and the rail's branch over it: {mcon branch}, each {x1 y1 x2 y2}. The branch gives
+# the mcon 0.03 um of met1 at its inner edge and 0.06 um at its sides.
+proc zr::rail_mcon {net x} {
+    variable mcon_size
+    variable edge_mcon
+    variable row_height
+    set half [expr {$mcon_size / 2.0}]
+    set side [expr {$half + 0.06}]
+    if {$net eq "VGND"} {
+        set bottom $edge_mcon
+        set branch [list [expr {$x - $side}] 0.0 [expr {$x + $side}] [expr {$edge_mcon + $mcon_size + 0.03}]]
+    } elseif {$net eq "VPWR"} {
+        set bottom [expr {$row_height - $edge_mcon - $mcon_size}]
+        set branch [list [expr {$x - $side}] [expr {$bottom - 0.03}] [expr {$x + $side}] $row_height]
+    } else {
+        error "$net is no rail"
+    }
+    return [list [list [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + $mcon_size}]] $branch]
 }
 
 proc zr::tech_path {kit} {

@@ -23,7 +23,7 @@ proc edited_tech {name pattern replacement} {
 }
 
 case template/grid {
-    foreach name {nwell_beyond_side site_width row_height li1_pitch li1_offset met1_pitch met1_offset met2_pitch met2_offset rail_width
+    foreach name {edge_li edge_mcon nwell_beyond_side site_width row_height li1_pitch li1_offset met1_pitch met1_offset met2_pitch met2_offset rail_width
                   ndiff_bottom pdiff_top base_w nfet_l pfet_l tie_w tie_l licon_size mcon_size} {
         expect {[zr::on_grid [set zr::$name]]} "$name = [set zr::$name]"
     }
@@ -130,4 +130,16 @@ case template/gmin_reader_limits {
     expect_error "*no gmin*" { toml_gmin {options = "reltol=1e-4"} }
     expect_error "*no gmin*" { toml_gmin {options = "gmin=1e-1x5"} }
     expect_error "*no single options*" { toml_gmin "options = \"gmin=1e-15\"\noptions = \"gmin=1e-12\"" }
+}
+
+# an mcon onto a rail keeps the mcon spacing to the facing row's, and its branch gives 0.03 and 0.06 um of met1
+case template/rail_mcon {
+    lassign [zr::rail_mcon VGND 0.23] mcon branch
+    expect {[zr::nm [expr {2 * [lindex $mcon 1]}]] >= 190} "facing mcons [expr {2 * [lindex $mcon 1]}] um apart"
+    expect {[zr::nm [expr {[lindex $branch 3] - [lindex $mcon 3]}]] == 30}
+    expect {[zr::nm [expr {[lindex $mcon 0] - [lindex $branch 0]}]] == 60}
+    lassign [zr::rail_mcon VPWR 0.23] top top_branch
+    expect {[zr::nm [expr {$zr::row_height - [lindex $top 3]}]] == [zr::nm [lindex $mcon 1]]}
+    expect {[zr::nm [expr {[lindex $top 1] - [lindex $top_branch 1]}]] == 30}
+    expect_error "*VPB is no rail*" { zr::rail_mcon VPB 0.23 }
 }
