@@ -39,9 +39,19 @@ proc zr::internal {microns} {
 proc zr::hint {mask x1 y1 x2 y2} {
     variable hints
     foreach value [list $x1 $y1 $x2 $y2] {
+        if {![zr::on_grid $value]} {
+            error "$zr::cell: $value um is off the $zr::grid um grid"
+        }
         dict lappend hints $mask [zr::internal $value]
     }
-    property MASKHINTS_$mask [dict get $hints $mask]
+}
+
+# Magic writes only the first value set on a mask-hint property to GDS, so each is set once, whole, at the end
+proc zr::write_hints {} {
+    variable hints
+    dict for {mask values} $hints {
+        property MASKHINTS_$mask $values
+    }
 }
 
 # A new cell of a whole number of sites, with its boundary, rails, wells and implants. A tap swaps the
@@ -78,10 +88,16 @@ proc zr::begin_cell {name sites {class CORE} {tap 0}} {
     }
 
     # implants
-    lassign $zr::nsdm lower_bottom lower_top
-    lassign $zr::psdm upper_bottom upper_top
-    zr::hint [expr {$tap ? "PSDM" : "NSDM"}] 0 $lower_bottom $width $lower_top
-    zr::hint [expr {$tap ? "NSDM" : "PSDM"}] 0 $upper_bottom $width $upper_top
+    if {$tap} {
+        set beyond $zr::implant_beyond
+        zr::hint NSDM 0 -$beyond $width $beyond
+        zr::hint PSDM 0 [lindex $zr::tap_psdm 0] $width [lindex $zr::tap_psdm 1]
+        zr::hint NSDM 0 [lindex $zr::tap_nsdm 0] $width [lindex $zr::tap_nsdm 1]
+        zr::hint PSDM 0 [expr {$zr::row_height - $beyond}] $width [expr {$zr::row_height + $beyond}]
+    } else {
+        zr::hint NSDM 0 [lindex $zr::nsdm 0] $width [lindex $zr::nsdm 1]
+        zr::hint PSDM 0 [lindex $zr::psdm 0] $width [lindex $zr::psdm 1]
+    }
     lassign $zr::hvtp bottom top
     zr::hint HVTP 0 $bottom $width $top
 
@@ -107,11 +123,15 @@ proc zr::site_edge {site} {
     return [expr {$zr::site_width * $site}]
 }
 
-# One gencell device, painted flat into the cell, its gate centred on (x, y). type is nfet or pfet.
-proc zr::device {type x y w l {nf 1}} {
+# One gencell device, painted flat into the cell, centred on (x, y). type is nfet or pfet. A contacted pitch
+# other than the template's sets the distance from a gate's edge to the next contact's centre.
+proc zr::device {type x y w l {nf 1} {pitch ""}} {
     set gencell [set zr::${type}_gencell]
     set overrides [dict merge $zr::gencell_overrides [dict create \
         w $w l $l nf $nf m 1 gate_type [set zr::${type}_gate_type]]]
+    if {$pitch ne ""} {
+        dict set overrides gate_to_diffcont [format %.3f [expr {($pitch - $l) / 2.0}]]
+    }
     set params [dict merge [sky130::${gencell}_defaults] $overrides]
     set params [sky130::${gencell}_check $params]
     foreach key {w l nf} {
@@ -175,6 +195,7 @@ proc zr::well_pins {vnb_index vpb_index} {
 # save the cell and write its GDS and LEF under build/
 proc zr::end_cell {} {
     variable cell
+    zr::write_hints
     foreach folder {mag gds lef} {
         file mkdir [file join $zr::build $folder]
     }

@@ -30,12 +30,17 @@ namespace eval zr {
     # pin points (0.23 + 0.46 i, 0.17 + 0.34 j); j = 0 and 6 lie under the rails
     variable pin_rows {1 2 3 4 5}
 
-    # wells and implants: {bottom top} in every cell, so abutment leaves no gap or notch. A tap swaps nsdm and
-    # psdm, and the 0.38 um between them keeps a tap's implants from meeting its neighbours' at a corner.
+    # Wells and implants: {bottom top} in every cell, so abutment leaves no gap or notch. nsdm and psdm reach
+    # implant_beyond past the VGND and VPWR edges, so that every cell puts one implant in the 0.38 um band
+    # over a shared rail. A tap swaps nsdm and psdm inside those bands (tap_nsdm, tap_psdm), and the bands
+    # keep its swapped implants 0.38 um from the facing row's.
     variable nwell {1.19 2.38}
     variable nwell_beyond_side 0.19
-    variable nsdm {0.0 1.0}
-    variable psdm {1.38 2.38}
+    variable implant_beyond 0.19
+    variable nsdm {-0.19 1.0}
+    variable psdm {1.38 2.57}
+    variable tap_psdm {0.19 1.0}
+    variable tap_nsdm {1.38 2.19}
     variable hvtp {1.19 2.38}
 
     # device rows: N diffusion grows up from its bottom edge, P diffusion down from its top edge, so that
@@ -45,7 +50,8 @@ namespace eval zr {
 
     # base devices: one drawn width, one length per device type (doc/studies/length.md)
     variable base_w 0.36
-    variable nfet_l 0.18
+    variable base_pitch 0.69
+    variable nfet_l 0.17
     variable pfet_l 0.15
 
     # tie cells: their own W and L on the regular models
@@ -63,10 +69,11 @@ namespace eval zr {
         pfet {special sky130_fd_pr__special_pfet_01v8_hvt regular sky130_fd_pr__pfet_01v8_hvt}
     }
 
-    # gencell overrides: 0.46 um contacted pitch at L = 0.18, no gate contacts, no source or drain vias,
-    # and no nwell of its own around a pfet (the row draws one)
+    # Gencell overrides: the contacted pitch is L plus twice gate_to_diffcont (min_effl and min_allc at or
+    # below every L, so that the gencell neither lengthens the pitch nor alternates gate contacts), no gate
+    # contacts, no source or drain vias, and no nwell of its own around a pfet (the row draws one).
     variable gencell_overrides {
-        wmin 0.36 gate_to_diffcont 0.14 min_effl 0.18 min_allc 0.18
+        wmin 0.36 gate_to_diffcont 0.14 min_effl 0.15 min_allc 0.15
         topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0 guard 0 dev_sub_type {}
     }
 
@@ -78,6 +85,8 @@ namespace eval zr {
     # contacts
     variable licon_size 0.17
     variable mcon_size 0.17
+    # npc around a poly licon, as Magic generates it
+    variable npc_licon_enclosure 0.1
 
     # the small gmin shared by the characteriser, the benches and signoff
     variable gmin 1e-18

@@ -23,11 +23,11 @@ proc edited_tech {name pattern replacement} {
 }
 
 case template/grid {
-    foreach name {edge_li edge_mcon nwell_beyond_side site_width row_height li1_pitch li1_offset met1_pitch met1_offset met2_pitch met2_offset rail_width
+    foreach name {edge_li edge_mcon nwell_beyond_side implant_beyond site_width row_height li1_pitch li1_offset met1_pitch met1_offset met2_pitch met2_offset rail_width
                   ndiff_bottom pdiff_top base_w nfet_l pfet_l tie_w tie_l licon_size mcon_size} {
         expect {[zr::on_grid [set zr::$name]]} "$name = [set zr::$name]"
     }
-    foreach name {nwell nsdm psdm hvtp} {
+    foreach name {nwell nsdm psdm tap_nsdm tap_psdm hvtp} {
         foreach value [set zr::$name] {
             expect {[zr::on_grid $value]} "$name edge $value"
         }

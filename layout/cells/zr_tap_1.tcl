@@ -6,15 +6,15 @@ set x [zr::site_centre 0]
 set half [expr {$zr::licon_size / 2.0}]
 
 # P tap
-zr::paint_rect psubdiff [expr {$x - $half}] 0.30 [expr {$x + $half}] 0.85
-zr::contact psubdiffcont $x 0.575
-zr::paint_rect locali [expr {$x - $half}] $zr::edge_li [expr {$x + $half}] 0.85
+zr::paint_rect psubdiff [expr {$x - $half}] 0.315 [expr {$x + $half}] 0.865
+zr::contact psubdiffcont $x 0.59
+zr::paint_rect locali [expr {$x - $half}] $zr::edge_li [expr {$x + $half}] 0.865
 zr::rail_contact VGND $x
 
 # N tap
-zr::paint_rect nsubdiff [expr {$x - $half}] 1.53 [expr {$x + $half}] 2.08
-zr::contact nsubdiffcont $x 1.805
-zr::paint_rect locali [expr {$x - $half}] 1.53 [expr {$x + $half}] [expr {$zr::row_height - $zr::edge_li}]
+zr::paint_rect nsubdiff [expr {$x - $half}] 1.515 [expr {$x + $half}] 2.065
+zr::contact nsubdiffcont $x 1.79
+zr::paint_rect locali [expr {$x - $half}] 1.515 [expr {$x + $half}] [expr {$zr::row_height - $zr::edge_li}]
 zr::rail_contact VPWR $x
 
 zr::rail_pins 1 2
