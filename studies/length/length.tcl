@@ -183,8 +183,9 @@ proc length::model_bins {lib corner subckt} {
     return $bins
 }
 
-# Both ends of a bin are legal, because ngspice bins L = lmax into it.
-proc length::legal_lengths {bins w_nm grid_nm} {
+# Every grid length in a bin that holds W, both ends included. Which of them ngspice models is left to
+# length::probe, because in the kit's hsa mode ngspice takes no bin at its lmax.
+proc length::bin_lengths {bins w_nm grid_nm} {
     set lengths {}
     foreach bin $bins {
         lassign $bin lmin lmax wmin wmax
@@ -202,43 +203,170 @@ proc length::legal_lengths {bins w_nm grid_nm} {
     return [lsort -integer -unique $lengths]
 }
 
-proc length::covers {bins w_nm l_nm} {
-    foreach bin $bins {
-        lassign $bin lmin lmax wmin wmax
-        if {$w_nm >= $wmin && $w_nm <= $wmax && $l_nm >= $lmin && $l_nm <= $lmax} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# The regular model runs over the special model's lengths, so each must be legal for it too.
-proc length::sweep {lib} {
+# lengths of each type's special model at the base's W, the same in every corner's cards
+proc length::candidates {lib} {
     variable types
     set grid [zr::nm $zr::grid]
-    set sweep [dict create]
+    set candidates [dict create]
     foreach type $types {
         set special [dict get $zr::models $type special]
-        set regular [dict get $zr::models $type regular]
         set lengths ""
         foreach corner [dict keys $zr::corners] {
             set process [dict get $zr::corners $corner process]
-            set legal [length::legal_lengths [length::model_bins $lib $process $special] [zr::nm $zr::base_w] $grid]
+            set found [length::bin_lengths [length::model_bins $lib $process $special] [zr::nm $zr::base_w] $grid]
             if {$lengths eq ""} {
-                set lengths $legal
-            } elseif {$legal ne $lengths} {
-                error "$special has lengths $lengths at one corner and $legal at $corner"
-            }
-            set bins [length::model_bins $lib $process $regular]
-            foreach l $lengths {
-                if {![length::covers $bins [zr::nm $zr::special_below_w] $l]} {
-                    error "$regular has no bin for L = [expr {$l / 1000.0}] um at W = $zr::special_below_w um ($process)"
-                }
+                set lengths $found
+            } elseif {$found ne $lengths} {
+                error "$special has lengths $lengths at one corner and $found at $corner"
             }
         }
-        dict set sweep $type $lengths
+        dict set candidates $type $lengths
     }
-    return $sweep
+    return $candidates
+}
+
+# At the base's contacted pitch a gate's source and drain contacts sit (pitch - L) / 2 from its edge, and
+# that must lie on the grid.
+proc length::drawable {l_nm pitch_nm grid_nm} {
+    if {$l_nm <= 0 || $l_nm >= $pitch_nm} {
+        error "L = [length::um $l_nm] um does not fit a contacted pitch of [length::um $pitch_nm] um"
+    }
+    return [expr {($pitch_nm - $l_nm) % (2 * $grid_nm) == 0}]
+}
+
+# model probes
+
+proc length::probe_deck {lib section devices} {
+    set lines [list "* length study, model probe" ".lib \"$lib\" $section" "vsupply vdd 0 1" ""]
+    dict for {name device} $devices {
+        set pins [expr {[dict get $device type] eq "nfet" ? "vdd 0 0 0" : "0 vdd vdd vdd"}]
+        lappend lines "x$name $pins [dict get $device model] w=[dict get $device w] l=[expr {[dict get $device l_nm] / 1000.0}]"
+    }
+    lappend lines "" ".control" "op" "print all > currents.txt" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# ngspice's own words when it has no model for a device's W and L, or ""
+proc length::refusal {log} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {could not find a valid modelname} $line]} {
+            return "ngspice: [string trim $line]"
+        }
+    }
+    return ""
+}
+
+# Which devices ngspice models. A group is {folder section devices}, with devices a dict of name and
+# {type model w l_nm}, and runs as one deck. A deck that ngspice refuses for want of a model runs again as one
+# deck a device, so that each refusal falls on its own device; any other failure is an error. Returns
+# {results decks}: per group a dict of name and "" (modelled) or ngspice's reason, and the decks run.
+proc length::probe {lib groups} {
+    set lib [file normalize $lib]
+    set runs {}
+    foreach group $groups {
+        lassign $group folder section devices
+        if {[dict size $devices] == 0} {
+            error "$folder: a probe with no devices"
+        }
+        lappend runs [list $folder [length::probe_deck $lib $section $devices] {vsupply#branch}]
+    }
+    set outcomes [length::launch $runs]
+    set decks [llength $runs]
+
+    set results {}
+    set split_runs {}
+    set split_keys {}
+    foreach group $groups run $runs outcome $outcomes {
+        lassign $group folder section devices
+        set reason [length::refusal [lindex $outcome 1]]
+        set result [dict create]
+        if {$reason eq ""} {
+            length::outcome_currents $run $outcome
+            foreach name [dict keys $devices] {
+                dict set result $name ""
+            }
+        } elseif {[dict size $devices] == 1} {
+            dict set result [lindex [dict keys $devices] 0] $reason
+        } else {
+            dict for {name device} $devices {
+                lappend split_runs [list [file join $folder $name] [length::probe_deck $lib $section [dict create $name $device]] {vsupply#branch}]
+                lappend split_keys [list [llength $results] $name]
+            }
+        }
+        lappend results $result
+    }
+
+    if {[llength $split_runs]} {
+        incr decks [llength $split_runs]
+        foreach key $split_keys run $split_runs outcome [length::launch $split_runs] {
+            lassign $key index name
+            set reason [length::refusal [lindex $outcome 1]]
+            if {$reason eq ""} {
+                length::outcome_currents $run $outcome
+            }
+            set result [lindex $results $index]
+            dict set result $name $reason
+            lset results $index $result
+        }
+    }
+    return [list $results $decks]
+}
+
+# The lengths of each type and family that ngspice models at every corner, and the refusals as
+# {type family l_nm corner reason}. The regular models are probed at the special model's lengths.
+proc length::sweep {lib} {
+    variable build
+    variable types
+    variable families
+    set candidates [length::candidates $lib]
+    set groups {}
+    set keys {}
+    foreach corner [dict keys $zr::corners] {
+        foreach l [lsort -integer -unique [concat {*}[dict values $candidates]]] {
+            set devices [dict create]
+            foreach type $types {
+                if {[lsearch -exact [dict get $candidates $type] $l] < 0} {
+                    continue
+                }
+                foreach family $families {
+                    dict set devices ${family}_$type [dict create type $type model [dict get $zr::models $type $family] \
+                        w [length::width $family] l_nm $l]
+                }
+            }
+            lappend groups [list [file join $build probe ${corner}_$l] [dict get $zr::corners $corner process] $devices]
+            lappend keys $corner
+        }
+    }
+    lassign [length::probe $lib $groups] results decks
+
+    set refused {}
+    set failing [dict create]
+    foreach corner $keys group $groups result $results {
+        dict for {name reason} $result {
+            if {$reason ne ""} {
+                lassign [split $name _] family type
+                set l [dict get [lindex $group 2] $name l_nm]
+                lappend refused [list $type $family $l $corner $reason]
+                dict set failing $type $family $l 1
+            }
+        }
+    }
+    set lengths [dict create]
+    foreach type $types {
+        foreach family $families {
+            set kept {}
+            foreach l [dict get $candidates $type] {
+                if {![dict exists $failing $type $family $l]} {
+                    lappend kept $l
+                }
+            }
+            dict set lengths $type $family $kept
+        }
+        if {[llength [dict get $lengths $type special]] == 0} {
+            error "ngspice models [dict get $zr::models $type special] at no length at W = $zr::base_w um"
+        }
+    }
+    return [dict create candidates $candidates lengths $lengths refused $refused probe_decks $decks]
 }
 
 # circuits
@@ -257,11 +385,12 @@ proc length::width {family} {
     return $zr::special_below_w
 }
 
-# Source and drain each take half of an interior diffusion column of the base, whose gates sit one site apart.
+# Source and drain each take half of an interior diffusion column of the base, whose gates stand one contacted
+# pitch apart.
 proc length::device {type family l_nm terminals} {
     set w [length::width $family]
     set l [expr {$l_nm / 1000.0}]
-    set half [expr {($zr::site_width - $l) / 2.0}]
+    set half [expr {($zr::base_pitch - $l) / 2.0}]
     set area [format %.6g [expr {$w * $half}]]
     set perimeter [format %.6g [expr {$w + 2.0 * $half}]]
     return [dict create model [dict get $zr::models $type $family] w $w l $l \
@@ -380,6 +509,68 @@ proc length::check_log {log status} {
     }
 }
 
+proc length::spinit_path {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's ngspice settings can't be found"
+    }
+    return [file join $env(PDK_ROOT) $zr::kit libs.tech ngspice spinit]
+}
+
+# The set lines of the kit's spinit, which every deck runs with. They must set ngbehavior, because it changes
+# which model bins ngspice takes.
+proc length::kit_settings {path} {
+    if {![file readable $path]} {
+        error "the kit's ngspice settings $path are not there, so no deck can run as the kit runs ngspice"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set settings {}
+    set behaviour ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^set\s+([A-Za-z_][A-Za-z0-9_]*)(?:\s*=\s*(\S+))?$} $line -> name value]} {
+            error "$path:$number: an unparsed line: $line"
+        }
+        if {$value eq ""} {
+            lappend settings "set $name"
+        } else {
+            lappend settings "set $name=$value"
+        }
+        if {$name eq "ngbehavior"} {
+            set behaviour $value
+        }
+    }
+    if {$behaviour eq ""} {
+        error "$path sets no ngbehavior, so the decks' model binning is not the kit's"
+    }
+    return $settings
+}
+
+# the kit's settings, read once
+proc length::settings {} {
+    variable settings
+    if {![info exists settings]} {
+        set settings [length::kit_settings [length::spinit_path]]
+    }
+    return $settings
+}
+
+proc length::behaviour {} {
+    foreach setting [length::settings] {
+        if {[regexp {^set ngbehavior=(\S+)$} $setting -> value]} {
+            return $value
+        }
+    }
+    error "the kit's ngspice settings set no ngbehavior"
+}
+
 proc length::finished {index channel} {
     variable running
     variable outcome
@@ -401,17 +592,18 @@ proc length::finished {index channel} {
     incr running -1
 }
 
-# runs of {folder deck expected}, at most jobs at once
-proc length::run_decks {runs {jobs ""}} {
+# Runs of {folder deck expected}, at most jobs at once, each with the kit's settings and one thread. Returns
+# {status log} of each run.
+proc length::launch {runs {jobs ""}} {
     variable running
     variable outcome
-    variable root
     if {$jobs eq ""} {
         set jobs $length::jobs
     }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
+    set settings [length::settings]
     global env
     set env(OMP_NUM_THREADS) 1
     array unset outcome
@@ -426,8 +618,8 @@ proc length::run_decks {runs {jobs ""}} {
         puts -nonewline $handle $deck
         close $handle
         set handle [open [file join $folder .spiceinit] w]
+        puts $handle [join $settings \n]
         puts $handle "set num_threads=1"
-        puts $handle "set ng_nomodcheck"
         close $handle
 
         while {$running >= $jobs} {
@@ -446,20 +638,35 @@ proc length::run_decks {runs {jobs ""}} {
         vwait length::running
     }
 
-    set results {}
+    set outcomes {}
     set index 0
     foreach run $runs {
-        lassign $run folder deck expected
-        set handle [open [file join $folder ngspice.log] w]
+        set handle [open [file join [lindex $run 0] ngspice.log] w]
         puts -nonewline $handle $outcome($index,log)
         close $handle
-        if {[catch {
-            length::check_log $outcome($index,log) $outcome($index,status)
-            lappend results [length::read_currents [file join $folder currents.txt] $expected]
-        } message]} {
-            error "$folder: $message"
-        }
+        lappend outcomes [list $outcome($index,status) $outcome($index,log)]
         incr index
+    }
+    return $outcomes
+}
+
+# the currents of one finished run
+proc length::outcome_currents {run outcome} {
+    lassign $run folder deck expected
+    lassign $outcome status log
+    if {[catch {
+        length::check_log $log $status
+        set currents [length::read_currents [file join $folder currents.txt] $expected]
+    } message]} {
+        error "$folder: $message"
+    }
+    return $currents
+}
+
+proc length::run_decks {runs {jobs ""}} {
+    set results {}
+    foreach run $runs outcome [length::launch $runs $jobs] {
+        lappend results [length::outcome_currents $run $outcome]
     }
     return $results
 }
@@ -562,6 +769,29 @@ proc length::pick {leakage corners} {
     return [dict create l $chosen worst $best ratios $ratios least $least_at]
 }
 
+# The pick over the lengths that the base can draw at its contacted pitch (length::drawable). Returns the pick,
+# with the lengths left out under dropped.
+proc length::choose {leakage corners pitch_nm grid_nm} {
+    set kept [dict create]
+    set dropped {}
+    dict for {l by_corner} $leakage {
+        if {![string is double -strict $l] || $l <= 0} {
+            error "the length '$l' is not a positive number"
+        }
+        if {[length::drawable [zr::nm $l] $pitch_nm $grid_nm]} {
+            dict set kept $l $by_corner
+        } else {
+            lappend dropped $l
+        }
+    }
+    if {[dict size $leakage] && [dict size $kept] == 0} {
+        error "no length of [lsort -real [dict keys $leakage]] um keeps the contacts on the [length::um $grid_nm] um grid at a [length::um $pitch_nm] um pitch"
+    }
+    set picked [length::pick $kept $corners]
+    dict set picked dropped [lsort -real $dropped]
+    return $picked
+}
+
 # lengths that differ from the template
 proc length::differences {chosen} {
     set lines {}
@@ -611,14 +841,14 @@ proc length::corner_circuits {sweep} {
     set circuits {}
     foreach type $types {
         foreach family $families {
-            foreach l [dict get $sweep $type] {
+            foreach l [dict get $sweep lengths $type $family] {
                 lappend circuits [length::off_circuit $type $family $l]
             }
         }
     }
     foreach family $families {
-        foreach ln [dict get $sweep nfet] {
-            foreach lp [dict get $sweep pfet] {
+        foreach ln [dict get $sweep lengths nfet $family] {
+            foreach lp [dict get $sweep lengths pfet $family] {
                 foreach input {0 1} {
                     lappend circuits [length::inverter_circuit $family $ln $lp $input]
                 }
@@ -631,18 +861,22 @@ proc length::corner_circuits {sweep} {
 proc length::gmin_circuits {sweep} {
     set circuits {}
     foreach type {nfet pfet} {
-        foreach l [dict get $sweep $type] {
+        foreach l [dict get $sweep lengths $type special] {
             lappend circuits [length::off_circuit $type special $l]
         }
     }
     return $circuits
 }
 
+proc length::choose_at {by_corner sweep type} {
+    return [length::choose [length::off_leakage $by_corner [dict get $sweep lengths $type special] $type] \
+        [dict keys $zr::corners] [zr::nm $zr::base_pitch] [zr::nm $zr::grid]]
+}
+
 proc length::study {with_gmin} {
     variable build
     variable gmin_probe
     variable types
-    variable families
     set lib [length::lib_path]
     set sweep [length::sweep $lib]
 
@@ -681,7 +915,7 @@ proc length::study {with_gmin} {
 
     set chosen [dict create]
     foreach type $types {
-        set picked [length::pick [length::off_leakage [dict get $figures corner] $sweep $type] [dict keys $zr::corners]]
+        set picked [length::choose_at [dict get $figures corner] $sweep $type]
         dict set figures pick $type $picked
         dict set chosen $type [dict get $picked l]
     }
@@ -690,9 +924,9 @@ proc length::study {with_gmin} {
 }
 
 # off special devices, per length and corner
-proc length::off_leakage {by_corner sweep type} {
+proc length::off_leakage {by_corner lengths type} {
     set leakage [dict create]
-    foreach l [dict get $sweep $type] {
+    foreach l $lengths {
         foreach corner [dict keys $zr::corners] {
             dict set leakage [length::um $l] $corner [dict get $by_corner $corner off_${type}_special_$l leakage]
         }
@@ -704,6 +938,14 @@ proc length::off_leakage {by_corner sweep type} {
 
 proc length::leak {figures corner name} {
     return [dict get $figures corner $corner $name leakage]
+}
+
+# leakage in fA, or why there is none
+proc length::leak_cell {figures corner name} {
+    if {![dict exists $figures corner $corner $name]} {
+        return "no model"
+    }
+    return [length::fa [length::leak $figures $corner $name]]
 }
 
 proc length::table {header rows} {
@@ -722,6 +964,19 @@ proc length::ngspice_version {} {
     return $version
 }
 
+# every length of any type and family, in nm
+proc length::all_lengths {sweep part} {
+    set lengths {}
+    dict for {type by_family} [dict get $sweep lengths] {
+        dict for {family list} $by_family {
+            if {$part eq "all" || $part eq $family} {
+                lappend lengths {*}$list
+            }
+        }
+    }
+    return [lsort -integer -unique $lengths]
+}
+
 proc length::report {figures} {
     variable gmin_probe
     set sweep [dict get $figures sweep]
@@ -729,18 +984,22 @@ proc length::report {figures} {
     set corners [dict keys $zr::corners]
     set ln [zr::nm [dict get $chosen nfet]]
     set lp [zr::nm [dict get $chosen pfet]]
+    set pitch $zr::base_pitch
+    set pitch_nm [zr::nm $pitch]
+    set grid_nm [zr::nm $zr::grid]
     set nfet_special [dict get $zr::models nfet special]
     set pfet_special [dict get $zr::models pfet special]
     set nfet_regular [dict get $zr::models nfet regular]
     set pfet_regular [dict get $zr::models pfet regular]
-    set first_l [length::um [lindex [dict get $sweep nfet] 0]]
-    set last_l [length::um [lindex [dict get $sweep nfet] end]]
+    set candidates [lsort -integer -unique [concat {*}[dict values [dict get $sweep candidates]]]]
+    set behaviour [length::behaviour]
     set out {}
 
     lappend out "<!-- generated by studies/length/length.tcl (tclsh studies/length/length.tcl report); edit the driver, not this file -->"
     lappend out "# Device length study" ""
     lappend out "The base devices are drawn at one width, $zr::base_w um, which Magic extracts as `$nfet_special` and `$pfet_special`.\
-        Their model bins allow L from $first_l to $last_l um, and this study picks the length of each device type for least sleep leakage over the three corners.\
+        This study picks the length of each device type for least sleep leakage over the three corners, among the lengths that ngspice models\
+        with the kit's settings (`ngbehavior=$behaviour`) and that the base can draw at its $pitch um contacted pitch.\
         The regular models (`$nfet_regular` and `$pfet_regular`) are run beside them at W = $zr::special_below_w um, the smallest width that extracts as a regular device, for comparison only." ""
 
     lappend out "## Result" ""
@@ -754,12 +1013,12 @@ proc length::report {figures} {
     lappend out [length::table {"Device type" "Model" "Chosen L (um)" "Worst ratio" "Template L (um)"} $rows] ""
     lappend out "The rule is the one in `length::pick`. At each corner we take the least leakage of the device type over its lengths,\
         and we divide every length's leakage at that corner by it. A length's worst ratio is the largest of its three ratios,\
-        and the length with the smallest worst ratio is chosen. Worst ratios within one part in a million count as equal, and then the shorter length is taken." ""
+        and the length with the smallest worst ratio is chosen. Worst ratios within one part in a million count as equal, and then the shorter length is taken.\
+        Only the lengths that ngspice models at all three corners and that keep the contacts on the grid take part (see Lengths below)." ""
     foreach type {nfet pfet} {
         set picked [dict get $figures pick $type]
         set rows {}
-        foreach l [dict get $sweep $type] {
-            set key [length::um $l]
+        foreach key [lsort -real [dict keys [dict get $picked ratios]]] {
             set row [list $key]
             foreach corner $corners {
                 lappend row [length::sig3 [dict get $picked ratios $key $corner]]
@@ -771,24 +1030,75 @@ proc length::report {figures} {
         lappend out [length::table [concat {"L (um)"} $corners {worst}] $rows] ""
     }
 
+    lappend out "## Lengths" ""
+    lappend out "The special models' cards hold W = $zr::base_w um in bins from [length::um [lindex $candidates 0]] to [length::um [lindex $candidates end]] um\
+        at all three corners. Which of the [expr {$zr::grid}] um grid points in those bins ngspice models is decided by running it with the kit's settings,\
+        not by the cards. For each corner and each length, one probe deck holds an off device of each of the four models at that length\
+        (the regular ones at W = $zr::special_below_w um). A deck that ngspice refuses for want of a model is run again as one deck a device,\
+        so each refusal falls on its own model. A length that ngspice refuses at any corner is left out of that model's sweep." ""
+    lappend out "The gates of the base stand at a $pitch um contacted pitch, and each gate's source and drain contacts sit ($pitch - L) / 2 from its edge.\
+        That distance must lie on the [expr {$zr::grid}] um grid, so the pick for the base devices takes only the lengths for which ($pitch - L) / 2\
+        is a multiple of [expr {$zr::grid}] um. The other modelled lengths are simulated and shown below, but are not picked.\
+        In the table, no model means that ngspice refused the device at every corner." ""
+    set refusals [dict create]
+    set messages [dict create]
+    foreach refusal [dict get $sweep refused] {
+        lassign $refusal type family l corner reason
+        dict lappend refusals [list $type $family $l] $corner
+        dict lappend messages [list $type $family $l] $reason
+    }
+    set rows {}
+    foreach l $candidates {
+        set row [list [length::um $l] [format %.4f [expr {($pitch_nm - $l) / 2000.0}]] \
+            [expr {[length::drawable $l $pitch_nm $grid_nm] ? "yes" : "no"}]]
+        foreach family {special regular} {
+            foreach type {nfet pfet} {
+                if {[lsearch -exact [dict get $sweep candidates $type] $l] < 0} {
+                    lappend row "not probed"
+                } elseif {[dict exists $refusals [list $type $family $l]]} {
+                    set where [dict get $refusals [list $type $family $l]]
+                    lappend row [expr {[lsort $where] eq [lsort $corners] ? "no model" : "no model at [join $where {, }]"}]
+                } else {
+                    lappend row "modelled"
+                }
+            }
+        }
+        lappend rows $row
+    }
+    lappend out [length::table [list "L (um)" "($pitch - L) / 2 (um)" "Contacts on grid" "special nfet" "special hvt pfet" "regular nfet" "regular hvt pfet"] $rows] ""
+    if {[dict size $refusals]} {
+        set rows {}
+        dict for {key corners_refused} $refusals {
+            lassign $key type family l
+            set model [dict get $zr::models $type $family]
+            lappend rows [list "`$model`" [length::width $family] [length::um $l] [join $corners_refused {, }] \
+                [join [lsort -unique [lmap message [dict get $messages $key] {regsub {^ngspice: } $message {}}]] {; }]]
+        }
+        lappend out "ngspice refused these devices in the probe decks:" ""
+        lappend out [length::table {"Model" "W (um)" "L (um)" "Corners" "ngspice's message"} $rows] ""
+    } else {
+        lappend out "ngspice refused no device in the probe decks." ""
+    }
+
     lappend out "## What was simulated" ""
     lappend out "Each corner is one ngspice deck on the kit's combined models (`\$PDK_ROOT/$zr::kit/libs.tech/combined/sky130.lib.spice`, section tt, ss or ff),\
-        at the corner's VDD and temperature, with `.option gmin=$zr::gmin`. The lengths are every point of the [expr {$zr::grid}] um grid that a bin holding W = $zr::base_w um covers\
-        in the special models' cards of all three sections (ends included). The regular models have bins for each of them at W = $zr::special_below_w um." ""
+        at the corner's VDD and temperature, with `.option gmin=$zr::gmin`. Every deck, the probes included, runs with the kit's ngspice settings,\
+        which the study reads from `\$PDK_ROOT/$zr::kit/libs.tech/ngspice/spinit` ([join [lmap setting [length::settings] {string cat "`" $setting "`"}] {, }])\
+        and writes into the run folder's `.spiceinit`, so ngspice bins the models as it does in sign-off." ""
     lappend out "An off nfet has G, S and B at 0 V and D at VDD, and an off pfet has G, S and B at VDD and D at 0 V.\
         Every terminal of every device is connected to its bias through its own 0 V source, whose current is the current into that terminal.\
         The leakage is the sum of the currents into the terminals that sit on VDD, and each device's four currents must sum to zero.\
-        The source and drain of each device take half of an interior diffusion column of the base (as = ad = W (0.46 - L) / 2 and ps = pd = W + 0.46 - L, in um),\
-        because the gates sit one site apart whatever their length." ""
-    lappend out "Each deck also holds an inverter of one nfet and one pfet for every pair of lengths, in both input states, for each model family." ""
+        The source and drain of each device take half of an interior diffusion column of the base (as = ad = W ($pitch - L) / 2 and ps = pd = W + $pitch - L, in um),\
+        because the gates stand one contacted pitch apart whatever their length." ""
+    lappend out "Each deck also holds an inverter of one nfet and one pfet for every pair of modelled lengths, in both input states, for each model family." ""
 
     foreach corner $corners {
         set rows {}
-        foreach l [dict get $sweep nfet] {
+        foreach l [length::all_lengths $sweep all] {
             set row [list [length::um $l]]
             foreach family {special regular} {
                 foreach type {nfet pfet} {
-                    lappend row [length::fa [length::leak $figures $corner off_${type}_${family}_$l]]
+                    lappend row [length::leak_cell $figures $corner off_${type}_${family}_$l]
                 }
             }
             lappend rows $row
@@ -800,13 +1110,17 @@ proc length::report {figures} {
 
     set corner [lindex $corners 0]
     set rows {}
-    foreach l [dict get $sweep nfet] {
+    foreach l [length::all_lengths $sweep special] {
         set row [list [length::um $l]]
         foreach type {nfet pfet} {
-            set terminals [dict get $figures corner $corner off_${type}_special_$l terminals]
             set role [string index $type 0]
+            set name off_${type}_special_$l
             foreach terminal {d g s b} {
-                lappend row [length::fa [dict get $terminals $role$terminal]]
+                if {[dict exists $figures corner $corner $name]} {
+                    lappend row [length::fa [dict get $figures corner $corner $name terminals $role$terminal]]
+                } else {
+                    lappend row "no model"
+                }
             }
         }
         lappend rows $row
@@ -825,8 +1139,8 @@ proc length::report {figures} {
             set l [expr {$type eq "nfet" ? $ln : $lp}]
             set row [list $corner [expr {$input ? "high" : "low"}]]
             foreach family {special regular} {
-                lappend row [length::fa [length::leak $figures $corner inv_${family}_${ln}_${lp}_a$input]]
-                lappend row [length::fa [length::leak $figures $corner off_${type}_${family}_$l]]
+                lappend row [length::leak_cell $figures $corner inv_${family}_${ln}_${lp}_a$input]
+                lappend row [length::leak_cell $figures $corner off_${type}_${family}_$l]
             }
             lappend rows $row
         }
@@ -838,11 +1152,16 @@ proc length::report {figures} {
     foreach family {special regular} {
         foreach corner $corners {
             foreach input {0 1} {
-                foreach outer [dict get $sweep [expr {$input ? "pfet" : "nfet"}]] {
+                set off_type [expr {$input ? "pfet" : "nfet"}]
+                set on_type [expr {$input ? "nfet" : "pfet"}]
+                foreach outer [dict get $sweep lengths $off_type $family] {
                     set values {}
-                    foreach inner [dict get $sweep [expr {$input ? "nfet" : "pfet"}]] {
+                    foreach inner [dict get $sweep lengths $on_type $family] {
                         set pair [expr {$input ? "${inner}_$outer" : "${outer}_$inner"}]
                         lappend values [length::leak $figures $corner inv_${family}_${pair}_a$input]
+                    }
+                    if {[llength $values] == 0} {
+                        continue
                     }
                     set low [tcl::mathfunc::min {*}$values]
                     set high [tcl::mathfunc::max {*}$values]
@@ -853,7 +1172,7 @@ proc length::report {figures} {
     }
     lappend out "The four terminal currents of every device summed to zero within [length::fa [dict get $figures imbalance]] fA in every deck,\
         which is round-off in the solution at nodes on VDD." ""
-    lappend out "Over every pair of lengths, family, corner and input state, the length of the device that is on moves the inverter's leakage by at most\
+    lappend out "Over every pair of modelled lengths, family, corner and input state, the length of the device that is on moves the inverter's leakage by at most\
         [length::sig3 [expr {100.0 * $spread}]]%, so each device type's length can be chosen on its own off device." ""
 
     lappend out "## gmin" ""
@@ -900,7 +1219,7 @@ proc length::report {figures} {
             foreach corner $corners {
                 dict set by_corner $corner [dict get $figures gmin $gmin $corner]
             }
-            set picked [length::pick [length::off_leakage $by_corner $sweep $type] $corners]
+            set picked [length::choose_at $by_corner $sweep $type]
             lappend picks "L = [dict get $picked l] um for the $type (worst ratio [length::sig3 [dict get $picked worst]])"
         }
         lappend sentences "With gmin = $gmin S at all three corners, the rule chooses [join $picks { and }]."
@@ -911,10 +1230,10 @@ proc length::report {figures} {
 
     lappend out "## How it was made" ""
     lappend out "The study ran on ngspice-[length::ngspice_version], one process and one thread per deck, in its own folder under $length::build,\
-        with [llength [dict keys $zr::corners]] corner decks and [expr {[llength [dict keys [dict get $figures gmin]]] ? [llength [concat {*}[dict values $gmin_probe]]] : 0}] gmin decks. It is made by" ""
+        with [dict get $sweep probe_decks] probe decks, [llength [dict keys $zr::corners]] corner decks and [expr {[llength [dict keys [dict get $figures gmin]]] ? [llength [concat {*}[dict values $gmin_probe]]] : 0}] gmin decks. It is made by" ""
     lappend out "    tclsh studies/length/length.tcl report" ""
     lappend out "which writes $length::report_path, and this file is a copy of it.\
-        `tclsh studies/length/length.tcl check` runs only the corner decks and exits non-zero when a chosen length differs from the template's."
+        `tclsh studies/length/length.tcl check` runs only the probe and corner decks and exits non-zero when a chosen length differs from the template's."
     return [join $out \n]\n
 }
 
