@@ -1,0 +1,3 @@
+name not_a_dict
+sites 3
+conductors
