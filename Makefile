@@ -5,10 +5,14 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
 endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := zr_tap_1 zr_tiehi_1 zr_tielo_1
-LAYOUT_SOURCES := layout/zr.tcl layout/tie.tcl layout/build.tcl tech/zr_template.tcl
+CELLS := zr_tap_1 zr_tiehi_1 zr_tielo_1 zr_base zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1
+CONFIGURATIONS := zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1
+PYTHON_EXE ?= python3
+LAYOUT_SOURCES := layout/zr.tcl layout/tie.tcl layout/base.tcl layout/build.tcl tech/zr_template.tcl fabric/zr_base.tcl fabric/viamap.tcl
+FABRIC_SOURCES := fabric/main.tcl fabric/viamap.tcl fabric/family.tcl fabric/bases.tcl tech/zr_template.tcl \
+  $(patsubst %,cells/%.spice,zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1)
 
-.PHONY: all views update-views unit-tests signoff test study clean
+.PHONY: all views update-views unit-tests xor signoff test study fabric clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -31,18 +35,30 @@ study: build/studies/length/length.md
 build/studies/length/length.md: studies/length/length.tcl tech/zr_template.tcl
 	tclsh studies/length/length.tcl report
 
+# the via-map study: the frozen base description and its report (needs z3)
+fabric: build/fabric/zr_base.tcl
+
+build/fabric/zr_base.tcl: $(FABRIC_SOURCES)
+	tclsh fabric/main.tcl build/fabric
+
+# each configuration against the base on every mask but poly licon and mcon
+xor: views
+	$(PYTHON_EXE) fabric/xor.py build/gds/zr_base.gds $(CONFIGURATIONS:%=build/gds/%.gds)
+
 # refresh the committed views and reports from the built ones
-update-views: views study
+update-views: views study fabric
 	cp build/lef/*.lef lef/
+	cp build/fabric/zr_base.tcl fabric/zr_base.tcl
+	cp build/fabric/viamap.md doc/studies/viamap.md
 	cp build/studies/length/length.md doc/studies/length.md
 
 unit-tests: views
 	tclsh tests/run.tcl
 
-signoff: views study
+signoff: views study fabric
 	signoff run signoff/zr.toml
 
-test: unit-tests study
+test: unit-tests xor study fabric
 	signoff run signoff/zr.toml
 
 clean:

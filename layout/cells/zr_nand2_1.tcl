@@ -1,0 +1,5 @@
+# zr_nand2_1: the base block configured as nand2_1
+source [file join [file dirname [info script]] .. base.tcl]
+
+zr::base_cell zr_nand2_1 zr_nand2_1
+zr::end_cell

@@ -1,0 +1,8 @@
+* stand-ins for the cells of the leakage bench: resistors whose currents are known by hand
+.subckt zr_base VGND VNB VPB VPWR
+rpwr VPWR VGND 1.8e14
+rpb VPB VNB 3.6e14
+.ends
+.subckt zr_tap_1 VGND VPWR
+rpwr VPWR VGND 1.8e15
+.ends
