@@ -18,7 +18,7 @@ that the part which covers the finding comes later, and the part is listed in ``
      - The leakage bench's rows and its zero-peer unit test are not built yet
    * - 2. L = 0.18 um is the leakiest length for the hvt pfet
      - medium
-     - L per device type (0.18 um nfet, 0.15 um pfet), taken from the length study
+     - L per device type (0.17 um nfet, 0.15 um pfet), taken from the length study (see case 14)
      - ``doc/studies/length.md`` and ``tests/test_length.tcl``. The leak_zr_* rows are not built yet.
    * - 3. The derived tap pitch was one site short
      - high
@@ -45,10 +45,104 @@ that the part which covers the finding comes later, and the part is listed in ``
      - The tie cells use W = 0.42 um (``signoff run``, lvs). The decap bench's density rows are not built yet.
    * - 8. The kit's gencell does not draw the base as planned
      - low
-     - The template passes the gencell overrides, and source and drain contacts belong to the base
-     - The tie cells' build and ``signoff run`` (drc, lvs). The base's gate-pitch test and the XOR are not built
-       yet.
+     - The template passes the gencell overrides (``min_effl`` and ``min_allc`` 0.15 um, so that neither L
+       alternates gate contacts), and source and drain contacts belong to the base
+     - ``signoff run`` (drc, lvs) on the tie cells and the base's six cells, and ``make xor``
    * - 9. The uncommitted base has no DC operating point
      - medium
-     - The base's bench ties each floating node through a stated shunt
-     - The leak_zr_base row is not built yet
+     - The leakage bench ties every node through ``.option rshunt`` = 1e19 ohm and says so
+     - The leakage bench's leak_zr_base row in ``signoff run``
+
+The cases of the second review of the plan that held, and what was found while building the base block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 10. A configuration's poly licons change the npc that Magic generates, and an XOR on diff, poly, li1
+       and met1 does not see it
+     - high
+     - Every cell of the base draws npc over all licon sites of each gate, and the XOR compares every mask but
+       the poly licons and mcon
+     - ``make xor``, ``tests/test_views.tcl`` (views/base_npc_over_every_gate) and ``tests/test_xor.tcl``
+       (xor/npc_moved)
+   * - 11. The QA kit's abutment check misses spacing errors and shorts between neighbours, and never checks
+       row pairs that share VPWR
+     - high
+     - The QA kit is to run Magic DRC and a signal-short check on arrays of every ordered cell pair in N and FN,
+       in row pairs sharing VGND and sharing VPWR
+     - Not built yet (``qa:pair_arrays`` in ``signoff/pending``)
+   * - 12. A tap in one row and a logic cell in the facing row put nsdm and psdm corner to corner over the
+       shared rail (nsdm.1, nsdm.2, psdm.2 in ``signoff``'s abutment array)
+     - high
+     - nsdm and psdm reach 0.19 um past the rail edges in every cell, and a tap swaps them only inside
+     - ``signoff run`` (abutment) and ``tests/test_views.tcl`` (views/tap_implant_bands)
+   * - 13. Magic 8.3.629 writes only the first value set on a mask-hint property, so a second implant band
+       of a cell was lost
+     - medium
+     - The layout procs collect the hints and set each property once, when the cell is written
+     - ``tests/test_views.tcl`` (views/tap_implant_bands)
+   * - 14. In the kit's ngspice mode (``ngbehavior=hsa``, as the kit's spinit and ``signoff`` run it) the special
+       nfet at W = 0.36 um has no model at L = 0.18 um, the end of its bin, so no simulation of a logic cell
+       could run
+     - high
+     - The nfet takes L = 0.17 um. The length study runs in the kit's mode and keeps only the lengths that
+       ngspice models there and that the 0.69 um pitch can draw on the grid
+     - The length study (``tests/test_length.tcl``) and ``signoff run`` (spec: leak_zr_base)
+
+The review of the changed base block (seven sites, three pairs at a 0.69 um contacted pitch), made by a
+reviewer who had no part in it, from the issue's requirements, the architecture and the via-map study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1. The study does not show that a seventh site is the smallest change. It tried two six-site bases and
+       no other li1 levels
+     - high
+     - The study adds a six-site strip of three pairs at 0.69 um and seven-site islands at 0.46 um (neither
+       realises all five), and shows that a third li1 level does not fit. It still does not print why a base
+       is unsat
+     - ``tclsh fabric/main.tcl`` (the via-map study's table)
+   * - R2. npc is not fixed across configurations
+     - high
+     - As case 10
+     - As case 10
+   * - R3. NOR2 (A, B) and AOI21 (A1, A2) put two inputs on one met2 track (x = 2.99 um), so one must leave
+       downwards and the other upwards
+     - medium
+     - None yet. The routed block will show whether it costs routability
+     - Not built yet (``test:shared_pin_track`` in ``signoff/pending``)
+   * - R4. L2's only met2 track (x = 1.15 um) puts a via1's met1 0.095 um from L3. No cell has a pin there
+       beside another net today
+     - low
+     - None yet. The via-map tool's pin point does not model the via1's met1
+     - Not built yet (``test:pin_via_pad`` in ``signoff/pending``)
+   * - R5. The change's cost is not stated. Every logic cell is 16.7% larger than the six-site plan (2.04 times
+       hd's inv_2), and four-pair functions no longer fit one block
+     - medium
+     - Stated in the design document's section on the base block
+     - ``signoff run`` (goals: area_ratio_zr_*)
+   * - R6. The longer inner drains add junction leakage and output load (estimated by the reviewer from
+       single-device decks)
+     - medium
+     - To be measured on the extracted cells
+     - The leakage bench and the characteriser are not built yet (``part:leakage_bench``, ``part:characteriser``)
+   * - R7. A configured cell leaves unused lines and li1 pieces floating, which may leave ngspice no operating
+       point in the characteriser's decks
+     - medium
+     - The characteriser is to use the stated shunt where a cell has floating nodes
+     - Not built yet (``part:characteriser``)
+   * - R8. The study's report cannot be checked as written (no line extents, no pin table, no legend)
+     - medium
+     - The report gives each line's extent, the whole lines, every pin with its track point and a legend, and
+       names the frozen description
+     - ``tclsh fabric/main.tcl`` and ``[[rebuilt]]`` of the report
