@@ -19,7 +19,8 @@ that the part which covers the finding comes later, and the part is listed in ``
    * - 2. L = 0.18 um is the leakiest length for the hvt pfet
      - medium
      - L per device type (0.17 um nfet, 0.15 um pfet), taken from the length study (see case 14)
-     - ``doc/studies/length.md`` and ``tests/test_length.tcl``. The leak_zr_* rows are not built yet.
+     - The device length study and ``tests/test_length.tcl``. Of the leak_zr_* rows only those of zr_base and
+       zr_tap_1 are built yet.
    * - 3. The derived tap pitch was one site short
      - high
      - The template derives the pitch as Magic measures (65 sites)
@@ -37,8 +38,8 @@ that the part which covers the finding comes later, and the part is listed in ``
      - medium
      - One gmin of 1e-18 S, from the length study (``zr::gmin``, and ``[spice] options`` in ``signoff/zr.toml``). Unused pairs touch
        only rail columns.
-     - The gmin table of ``doc/studies/length.md``. The extra-junction test and the via-map constraint are
-       not built yet.
+     - The gmin table of the device length study, and the via-map tool's rule that an unused pair touches only
+       rail columns (the via-map study). The extra-junction test is not built yet.
    * - 7. One device width could not meet the decap density rows
      - high
      - Decaps and tie cells take their own W and L on the regular models

@@ -3,7 +3,8 @@
 zuiver-rows is a SKY130 standard-cell library on a dense 7-track row (2.38 um high, on its own 0.46 um site
 `zr_site`), and a Tcl QA kit that checks any row-based library for abutment, pin access, grid, wells and
 LEF-against-GDS agreement. Its logic cells are via-configurable spares cut from one fixed transistor array.
-The design is described in `doc/design.md`, and every number of the row lives in `tech/zr_template.tcl`.
+The design is described in the design document (zuiver-rows design, in `doc/`), and every number of the row
+lives in `tech/zr_template.tcl`.
 
 ## On a fresh machine
 
