@@ -1,4 +1,4 @@
-# the leakage bench's deck on stand-in cells whose currents are known by hand
+# the leakage bench's deck on stand-in resistors whose currents follow from Ohm's law
 
 proc bench_run {name cells} {
     set folder [file join build tests leakage $name]

@@ -149,16 +149,16 @@ case length/choose_nothing_drawable_or_garbled {
     expect_error "*no lengths*" { length::choose {} $length_corners 690 5 }
 }
 
-# Source and drain take half of an interior column at 0.69 um, by hand: at L = 0.17 each side is 0.26 um long,
+# Source and drain take half of an interior column at 0.69 um: at L = 0.17 each side is 0.26 um long,
 # so 0.36 x 0.26 = 0.0936 um2 and 0.36 + 2 x 0.26 = 0.88 um.
 case length/device_geometry {
     set device [length::device nfet special 170 {d vdd g gnd s gnd b gnd}]
     foreach {key value} {w 0.36 l 0.17 ad 0.0936 as 0.0936 pd 0.88 ps 0.88} {
-        expect {abs([dict get $device $key] - $value) < 1e-9} "$key = [dict get $device $key], by hand $value"
+        expect {abs([dict get $device $key] - $value) < 1e-9} "$key = [dict get $device $key], expected $value from the geometry"
     }
     set device [length::device pfet regular 150 {d gnd g vdd s vdd b vdd}]
     foreach {key value} {w 0.42 l 0.15 ad 0.1134 as 0.1134 pd 0.96 ps 0.96} {
-        expect {abs([dict get $device $key] - $value) < 1e-9} "$key = [dict get $device $key], by hand $value"
+        expect {abs([dict get $device $key] - $value) < 1e-9} "$key = [dict get $device $key], expected $value from the geometry"
     }
 }
 

@@ -1,4 +1,4 @@
-* stand-ins for the cells of the leakage bench: resistors whose currents are known by hand
+* stand-ins for the cells of the leakage bench: resistors whose currents follow from Ohm's law
 .subckt zr_base VGND VNB VPB VPWR
 rpwr VPWR VGND 1.8e14
 rpb VPB VNB 3.6e14
