@@ -30,6 +30,20 @@ proc family::on_track {x} {
     return [expr {$offset >= 0 && $offset % [zr::nm $zr::met2_pitch] == 0}]
 }
 
+# VGND and VPWR as conductors: the rails of a cell of the given width, with a branch over each column end
+proc family::rails {width columns} {
+    set height $zr::row_height
+    set rail_half [expr {$zr::rail_width / 2.0}]
+    set vgnd [list [family::r 0 -$rail_half $width $rail_half]]
+    set vpwr [list [family::r 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]]]
+    foreach x $columns {
+        lappend vgnd [family::r {*}[lindex [zr::rail_mcon VGND $x] 1]]
+        lappend vpwr [family::r {*}[lindex [zr::rail_mcon VPWR $x] 1]]
+    }
+    return [dict create VGND [dict create layer met1 kind rail net VGND rects $vgnd] \
+        VPWR [dict create layer met1 kind rail net VPWR rects $vpwr]]
+}
+
 # A base of diffusion islands under met1 lines. spec holds sites, gates (the x of each gate, left to right),
 # islands (lists of gate numbers from 1, each a strip whose neighbouring gates share a column) and lines (the
 # x of met1 lines that stand over no column). Every column has a met1 line over it, which may be whole or split
@@ -95,15 +109,7 @@ proc family::base {name spec} {
     set last [expr {[lindex $columns end] + 0.15}]
 
     # rails with a branch over each column end
-    set rail_half [expr {$zr::rail_width / 2.0}]
-    set vgnd [list [family::r 0 -$rail_half $width $rail_half]]
-    set vpwr [list [family::r 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]]]
-    foreach x $columns {
-        lappend vgnd [family::r {*}[lindex [zr::rail_mcon VGND $x] 1]]
-        lappend vpwr [family::r {*}[lindex [zr::rail_mcon VPWR $x] 1]]
-    }
-    dict set conductors VGND [dict create layer met1 kind rail net VGND rects $vgnd]
-    dict set conductors VPWR [dict create layer met1 kind rail net VPWR rects $vpwr]
+    set conductors [dict merge $conductors [family::rails $width $columns]]
 
     # Line widths: each line is widened until a met2 track lies 0.03 um inside it, where its neighbours leave room
     set extra [dict get [dict merge {lines {}} $spec] lines]
@@ -436,16 +442,8 @@ proc family::gate_lines {name spec} {
         error "$name: the diffusion comes within 0.135 um of the cell's side"
     }
 
-    # rails
-    set rail_half [expr {$zr::rail_width / 2.0}]
-    set vgnd [list [family::r 0 -$rail_half $width $rail_half]]
-    set vpwr [list [family::r 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]]]
-    foreach x $columns {
-        lappend vgnd [family::r {*}[lindex [zr::rail_mcon VGND $x] 1]]
-        lappend vpwr [family::r {*}[lindex [zr::rail_mcon VPWR $x] 1]]
-    }
-    dict set conductors VGND [dict create layer met1 kind rail net VGND rects $vgnd]
-    dict set conductors VPWR [dict create layer met1 kind rail net VPWR rects $vpwr]
+    # rails with a branch over each column end
+    set conductors [dict merge $conductors [family::rails $width $columns]]
 
     # lines over the gates and at the edges
     set level1 [dict get $levels 1]

@@ -20,13 +20,18 @@ proc viamap::fail {message} {
 
 # description
 
-proc viamap::read_description {path} {
+proc viamap::read_text {path what} {
     if {![file readable $path]} {
-        viamap::fail "the base description $path is not there"
+        viamap::fail "the $what $path is not there"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+proc viamap::read_description {path} {
+    set text [viamap::read_text $path "base description"]
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}]} {
         viamap::fail "$path is not a Tcl dict of sections"
@@ -204,13 +209,7 @@ proc viamap::check_when {origin what entry options} {
 # target netlists: one .subckt of sky130 MOS devices; the rails are VPWR and VGND, the wells VPB and VNB
 
 proc viamap::read_netlist {path} {
-    if {![file readable $path]} {
-        viamap::fail "the netlist $path is not there"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [viamap::parse_netlist $text $path]
+    return [viamap::parse_netlist [viamap::read_text $path netlist] $path]
 }
 
 proc viamap::parse_netlist {text {origin netlist}} {

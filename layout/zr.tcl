@@ -130,7 +130,7 @@ proc zr::device {type x y w l {nf 1} {pitch ""}} {
     set overrides [dict merge $zr::gencell_overrides [dict create \
         w $w l $l nf $nf m 1 gate_type [set zr::${type}_gate_type]]]
     if {$pitch ne ""} {
-        dict set overrides gate_to_diffcont [format %.3f [expr {($pitch - $l) / 2.0}]]
+        dict set overrides gate_to_diffcont [zr::contact_offset $pitch $l]
     }
     set params [dict merge [sky130::${gencell}_defaults] $overrides]
     set params [sky130::${gencell}_check $params]

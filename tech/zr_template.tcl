@@ -113,6 +113,19 @@ proc zr::on_grid {microns} {
     return [expr {[zr::nm $microns] % [zr::nm $grid] == 0}]
 }
 
+# A gate's contacts sit (pitch - L) / 2 from its edges, which must be a positive distance on the grid.
+proc zr::contact_offset {pitch l} {
+    variable grid
+    set room [expr {[zr::nm $pitch] - [zr::nm $l]}]
+    if {$room <= 0 || [zr::nm $l] <= 0} {
+        error "L = [format %.3f $l] um does not fit a contacted pitch of [format %.3f $pitch] um"
+    }
+    if {$room % (2 * [zr::nm $grid])} {
+        error "L = [format %.3f $l] um puts the contacts off the $grid um grid at a contacted pitch of [format %.3f $pitch] um"
+    }
+    return [format %.3f [expr {$room / 2000.0}]]
+}
+
 # An mcon at x onto a rail and the rail's branch over it: {mcon branch}, each {x1 y1 x2 y2}. The branch gives
 # the mcon 0.03 um of met1 at its inner edge and 0.06 um at its sides.
 proc zr::rail_mcon {net x} {

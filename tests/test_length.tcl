@@ -105,15 +105,15 @@ case length/differences_from_template {
 # at 0.69 um, (0.69 - L) / 2 is on the 0.005 um grid for L = 0.170 and 5 nm either side is not
 case length/drawable_limits {
     foreach l {150 160 170 180} {
-        expect {[length::drawable $l 690 5]} "L = $l nm"
+        expect {[length::drawable $l 690]} "L = $l nm"
     }
     foreach l {155 165 175 185} {
-        expect {![length::drawable $l 690 5]} "L = $l nm"
+        expect {![length::drawable $l 690]} "L = $l nm"
     }
-    expect {[length::drawable 680 690 5]}
-    expect {![length::drawable 685 690 5]}
-    expect_error "*L = 0.690 um does not fit a contacted pitch of 0.690 um*" { length::drawable 690 690 5 }
-    expect_error "*L = 0.000 um does not fit*" { length::drawable 0 690 5 }
+    expect {[length::drawable 680 690]}
+    expect {![length::drawable 685 690]}
+    expect_error "*L = 0.690 um does not fit a contacted pitch of 0.690 um*" { length::drawable 690 690 }
+    expect_error "*L = 0.000 um does not fit*" { length::drawable 0 690 }
 }
 
 # 0.175 leaks least but is off the grid, so 0.170 is picked, in either order of the lengths

@@ -143,3 +143,15 @@ case template/rail_mcon {
     expect {[zr::nm [expr {[lindex $top 1] - [lindex $top_branch 1]}]] == 30}
     expect_error "*VPB is no rail*" { zr::rail_mcon VPB 0.23 }
 }
+
+# contacts (pitch - L) / 2 from the gate: 0.69 - 0.17 leaves 0.26 um, and 5 nm more L leaves 0.2575 um
+case template/contact_offset_limits {
+    expect {[zr::contact_offset 0.69 0.17] eq "0.260"} [zr::contact_offset 0.69 0.17]
+    expect {[zr::contact_offset 0.69 0.16] eq "0.265"} [zr::contact_offset 0.69 0.16]
+    expect_error "*L = 0.175 um puts the contacts off the 0.005 um grid*" { zr::contact_offset 0.69 0.175 }
+    expect_error "*L = 0.165 um puts the contacts off*" { zr::contact_offset 0.69 0.165 }
+    expect_error "*L = 0.690 um does not fit a contacted pitch of 0.690 um*" { zr::contact_offset 0.69 0.69 }
+    expect_error "*L = 0.700 um does not fit*" { zr::contact_offset 0.69 0.70 }
+    expect {[zr::contact_offset 0.69 0.68] eq "0.005"} [zr::contact_offset 0.69 0.68]
+    expect_error "*L = 0.000 um does not fit*" { zr::contact_offset 0.69 0 }
+}

@@ -227,11 +227,14 @@ proc length::candidates {lib} {
 
 # At the base's contacted pitch a gate's source and drain contacts sit (pitch - L) / 2 from its edge, and
 # that must lie on the grid.
-proc length::drawable {l_nm pitch_nm grid_nm} {
-    if {$l_nm <= 0 || $l_nm >= $pitch_nm} {
-        error "L = [length::um $l_nm] um does not fit a contacted pitch of [length::um $pitch_nm] um"
+proc length::drawable {l_nm pitch_nm} {
+    if {[catch {zr::contact_offset [length::um $pitch_nm] [length::um $l_nm]} message]} {
+        if {![string match "*off the*grid*" $message]} {
+            error $message
+        }
+        return 0
     }
-    return [expr {($pitch_nm - $l_nm) % (2 * $grid_nm) == 0}]
+    return 1
 }
 
 # model probes
@@ -778,7 +781,7 @@ proc length::choose {leakage corners pitch_nm grid_nm} {
         if {![string is double -strict $l] || $l <= 0} {
             error "the length '$l' is not a positive number"
         }
-        if {[length::drawable [zr::nm $l] $pitch_nm $grid_nm]} {
+        if {[length::drawable [zr::nm $l] $pitch_nm]} {
             dict set kept $l $by_corner
         } else {
             lappend dropped $l
@@ -1050,7 +1053,7 @@ proc length::report {figures} {
     set rows {}
     foreach l $candidates {
         set row [list [length::um $l] [format %.4f [expr {($pitch_nm - $l) / 2000.0}]] \
-            [expr {[length::drawable $l $pitch_nm $grid_nm] ? "yes" : "no"}]]
+            [expr {[length::drawable $l $pitch_nm] ? "yes" : "no"}]]
         foreach family {special regular} {
             foreach type {nfet pfet} {
                 if {[lsearch -exact [dict get $sweep candidates $type] $l] < 0} {
