@@ -7,12 +7,16 @@ endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := zr_tap_1 zr_tiehi_1 zr_tielo_1 zr_base zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1
 CONFIGURATIONS := zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1
+# cells with a function, which the characteriser writes Liberty for (char/cells.tcl)
+CHARACTERISED := $(CONFIGURATIONS) zr_tiehi_1 zr_tielo_1
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CHAR_SOURCES := char/char.tcl char/ngspice.tcl char/cells.tcl char/arcs.tcl char/decks.tcl char/liberty.tcl tech/zr_template.tcl
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := layout/zr.tcl layout/tie.tcl layout/base.tcl layout/build.tcl tech/zr_template.tcl fabric/zr_base.tcl fabric/viamap.tcl
 FABRIC_SOURCES := fabric/main.tcl fabric/viamap.tcl fabric/family.tcl fabric/bases.tcl tech/zr_template.tcl \
   $(patsubst %,cells/%.spice,zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1)
 
-.PHONY: all views update-views unit-tests xor signoff test study fabric clean
+.PHONY: all views extracted lib verilog datasheets bench update-views unit-tests xor signoff test study fabric clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -29,10 +33,47 @@ build/lef/zr_site.lef: tech/site_lef.tcl tech/zr_template.tcl
 	@mkdir -p build/lef
 	tclsh tech/site_lef.tcl $@
 
+# the netlists that the characteriser, the benches and signoff simulate
+extracted: build/extracted/stamp
+
+build/extracted/stamp: $(CHARACTERISED:%=build/gds/%.gds) $(CHARACTERISED:%=cells/%.spice)
+	signoff extract signoff/zr.toml $(CHARACTERISED)
+	touch $@
+
+# Liberty of every characterised cell at every corner, one ngspice process and thread a deck
+lib: build/lib/stamp
+
+build/lib/stamp: build/extracted/stamp $(CHAR_SOURCES) $(CHARACTERISED:%=build/lef/%.lef)
+	tclsh char/char.tcl
+	touch $@
+
+# Verilog models from the typical Liberty
+verilog: build/verilog/stamp
+
+build/verilog/stamp: build/lib/stamp char/verilog.tcl char/liberty_read.tcl
+	tclsh char/verilog.tcl
+	touch $@
+
+# The leakage bench at every corner, through signoff. It exits non-zero while rows of cells not drawn yet are
+# unmeasured, so the datasheet generator judges the figures that it reads.
+bench: build/bench/stamp
+
+build/bench/stamp: build/extracted/stamp benches/leakage.sp
+	-signoff sim signoff/zr.toml leakage
+	@mkdir -p build/bench
+	touch $@
+
+# one page a characterised cell, from its Liberty and the leakage bench
+datasheets: build/datasheets/stamp
+
+build/datasheets/stamp: build/lib/stamp build/bench/stamp char/datasheet.tcl char/liberty_read.tcl
+	tclsh char/datasheet.tcl build/signoff/zr.sim.leakage/spec/leakage
+	touch $@
+
 # the length study's report; one ngspice process and thread a deck
 study: build/studies/length/length.md
 
-build/studies/length/length.md: studies/length/length.tcl tech/zr_template.tcl
+build/studies/length/length.md: studies/length/length.tcl char/ngspice.tcl tech/zr_template.tcl
 	tclsh studies/length/length.tcl report
 
 # the via-map study: the frozen base description and its report (needs z3)
@@ -46,19 +87,22 @@ xor: views
 	$(PYTHON_EXE) fabric/xor.py build/gds/zr_base.gds $(CONFIGURATIONS:%=build/gds/%.gds)
 
 # refresh the committed views and reports from the built ones
-update-views: views study fabric
+update-views: views study fabric lib verilog datasheets
 	cp build/lef/*.lef lef/
+	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
+	cp build/verilog/*.v cells/
+	mkdir -p doc/datasheets && cp build/datasheets/*.md doc/datasheets/
 	cp build/fabric/zr_base.tcl fabric/zr_base.tcl
 	cp build/fabric/viamap.md doc/studies/viamap.md
 	cp build/studies/length/length.md doc/studies/length.md
 
-unit-tests: views
+unit-tests: views lib bench
 	tclsh tests/run.tcl
 
-signoff: views study fabric
+signoff: views study fabric lib verilog datasheets
 	signoff run signoff/zr.toml
 
-test: unit-tests xor study fabric
+test: unit-tests xor study fabric lib verilog datasheets
 	signoff run signoff/zr.toml
 
 clean:

@@ -15,12 +15,14 @@ that the part which covers the finding comes later, and the part is listed in ``
    * - 1. Leakage of cells with no logic compared against the round-off of kit cells
      - high
      - Such cells are held to an absolute bound of 10 fA. The diode and tie cells are printed only.
-     - The leakage bench's rows and its zero-peer unit test are not built yet
+     - The leakage bench's rows leak_zr_base and leak_zr_tap_1 (``signoff run``, spec), and
+       ``tests/test_leakage_bench.tcl`` (leakage_bench/zero_peer_current: no ratio and no division where the
+       peer draws under 1 fA)
    * - 2. L = 0.18 um is the leakiest length for the hvt pfet
      - medium
      - L per device type (0.17 um nfet, 0.15 um pfet), taken from the length study (see case 14)
-     - The device length study and ``tests/test_length.tcl``. Of the leak_zr_* rows only those of zr_base and
-       zr_tap_1 are built yet.
+     - The device length study and ``tests/test_length.tcl``, and the leak_zr_* rows of the leakage bench
+       (``signoff run``, spec). leak_zr_nor2_1 misses at ss_100C_1v60 and stands on ``signoff/pending``
    * - 3. The derived tap pitch was one site short
      - high
      - The template derives the pitch as Magic measures (65 sites)
@@ -38,8 +40,9 @@ that the part which covers the finding comes later, and the part is listed in ``
      - medium
      - One gmin of 1e-18 S, from the length study (``zr::gmin``, and ``[spice] options`` in ``signoff/zr.toml``). Unused pairs touch
        only rail columns.
-     - The gmin table of the device length study, and the via-map tool's rule that an unused pair touches only
-       rail columns (the via-map study). The extra-junction test is not built yet.
+     - The gmin table of the device length study, the via-map tool's rule that an unused pair touches only
+       rail columns (the via-map study), and ``tests/test_leakage_bench.tcl`` (leakage_bench/extra_junction_gmin:
+       an extra off drain junction on the output adds its own 3.62 fA at 1e-18 S and 1803.6 fA at 1e-12 S)
    * - 7. One device width could not meet the decap density rows
      - high
      - Decaps and tie cells take their own W and L on the regular models
@@ -52,7 +55,8 @@ that the part which covers the finding comes later, and the part is listed in ``
    * - 9. The uncommitted base has no DC operating point
      - medium
      - The leakage bench ties every node through ``.option rshunt`` = 1e19 ohm and says so
-     - The leakage bench's leak_zr_base row in ``signoff run``
+     - The leakage bench's leak_zr_base row in ``signoff run``, and its second pass at 1e17 ohm, which prints
+       the shunts' share of every figure (zr_base_shunt_fa)
 
 The cases of the second review of the plan that held, and what was found while building the base block.
 
@@ -135,13 +139,16 @@ reviewer who had no part in it, from the issue's requirements, the architecture 
    * - R6. The longer inner drains add junction leakage and output load (estimated by the reviewer from
        single-device decks)
      - medium
-     - To be measured on the extracted cells
-     - The leakage bench and the characteriser are not built yet (``part:leakage_bench``, ``part:characteriser``)
+     - Measured on the extracted cells by the leakage bench beside the hd peers. At ss_100C_1v60 zr_nor2_1
+       leaks 1.18 times nor2_1 in state A=0, B=1, which stands on ``signoff/pending``
+     - The leakage bench (``signoff run``, spec: leak_zr_*) and the characteriser's Liberty (arcs)
    * - R7. A configured cell leaves unused lines and li1 pieces floating, which may leave ngspice no operating
        point in the characteriser's decks
      - medium
-     - The characteriser is to use the stated shunt where a cell has floating nodes
-     - Not built yet (``part:characteriser``)
+     - None needed in the characteriser. ``signoff extract`` ties each metal piece that touches no device to
+       ground through 1e15 ohm, which carries no current at DC, and every characterisation deck finds its
+       operating point. The leakage bench keeps its stated shunt for the base
+     - ``make lib`` (54 decks at three corners) and ``signoff run`` (arcs)
    * - R8. The study's report cannot be checked as written (no line extents, no pin table, no legend)
      - medium
      - The report gives each line's extent, the whole lines, every pin with its track point and a legend, and

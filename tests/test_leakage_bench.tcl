@@ -1,52 +1,451 @@
-# the leakage bench's deck on stand-in resistors whose currents follow from Ohm's law
+# the leakage bench's deck: on stand-in resistors whose currents follow from Ohm's law, and against lone devices
+source char/ngspice.tcl
+source benches/leakage.tcl
 
-proc bench_run {name cells} {
-    set folder [file join build tests leakage $name]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open benches/leakage.sp]
-    set deck [read $handle]
-    close $handle
-    set lines [split $deck \n]
-    set deck [join [linsert $lines 1 ".param vdd=1.8" ".include [file normalize $cells]"] \n]
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle $deck
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    if {$status || [regexp {(?i)error} $output]} {
-        error "ngspice failed on $name: [string range $output 0 400]"
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+_fa) = (\S+)$} $line -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
-    return $figures
+proc leakage_case {name} {
+    return [file join tests cases leakage $name]
 }
 
+# The deck with header lines after its title. Its figures go to values.txt rather than to stdout, where a pipe
+# lets ngspice's stderr break into a line of stdout.
+proc bench_text {deck header} {
+    set lines [linsert [split $deck \n] 1 {*}$header]
+    set out {}
+    foreach line $lines {
+        if {[regexp {^\s*echo "\w+ = \$&\w+"$} $line]} {
+            append line " >> values.txt"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+proc bench_standins {cells_file} {
+    return [list ".param vdd=1.8" ".include [file normalize $cells_file]"]
+}
+
+# the kit's models at tt_025C_1v80, with the given gmin
+proc bench_kit {gmin} {
+    set corner [dict get $zr::corners tt_025C_1v80]
+    return [list ".lib [ngspice::lib_path] [dict get $corner process]" ".option gmin=$gmin" \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
+}
+
+# every name that a values file holds, after the shared reader has passed each line
+proc bench_printed {path} {
+    set handle [open $path]
+    set names {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*(\S+)\s+=} $line -> name]} {
+            lappend names $name
+        }
+    }
+    close $handle
+    return $names
+}
+
+# Runs of {name text expected} at once, each in build/tests/leakage/<name>. Returns for each name its values, log
+# and printed names.
+proc bench_runs {runs} {
+    set launched {}
+    foreach run $runs {
+        lassign $run name text expected
+        lappend launched [list [file join build tests leakage $name] $text $expected values.txt]
+    }
+    set results [dict create]
+    foreach run $runs launch $launched outcome [ngspice::launch $launched] {
+        set name [lindex $run 0]
+        if {[catch {ngspice::outcome_values $launch $outcome} values]} {
+            error "ngspice failed on $name: $values"
+        }
+        set printed [bench_printed [file join [lindex $launch 0] values.txt]]
+        dict set results $name [dict create values $values log [lindex $outcome 1] printed $printed]
+    }
+    return $results
+}
+
+proc bench_run {name text expected} {
+    return [dict get [bench_runs [list [list $name $text $expected]]] $name]
+}
+
+proc bench_near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# Stand-in supply nodes at 1.8 V carry the shunt's 1.8 V / 1e19 ohm = 0.00018 fA each, so a figure of VPWR and VPB
+# holds 0.00036 fA more than Ohm's law gives.
+set standin_share 0.00036
+
+# the deck for zr_base and zr_tap_1 alone
+
 # 1.8 V across 1.8e14 ohm is 10 fA and across 3.6e14 ohm 5 fA, plus the shunts on the two supply nodes
-# (2 x 1.8 V / 1e19 ohm = 0.00036 fA)
 case leakage_bench/hand_currents {
-    set figures [bench_run hand tests/cases/leakage/resistors.spice]
-    set base [dict get $figures zr_base_fa]
+    set run [bench_run hand [bench_text [leakage::deck {zr_base zr_tap_1}] [bench_standins [leakage_case resistors.spice]]] \
+        [leakage::figures {zr_base zr_tap_1}]]
+    set base [dict get $run values zr_base_fa]
     expect {abs($base - 15.00036) < 0.001} "zr_base_fa = $base, not 15.00036"
-    set tap [dict get $figures zr_tap_1_fa]
+    set tap [dict get $run values zr_tap_1_fa]
     expect {abs($tap - 1.00018) < 0.0001} "zr_tap_1_fa = $tap, not 1.00018"
 }
 
 # current that leaves VPWR and returns through VPB is no supply current
 case leakage_bench/supplies_summed {
-    set figures [bench_run between tests/cases/leakage/between_supplies.spice]
-    expect {[dict get $figures zr_base_fa] < 0.001} "zr_base_fa = [dict get $figures zr_base_fa]"
+    set run [bench_run between [bench_text [leakage::deck {zr_base zr_tap_1}] [bench_standins [leakage_case between_supplies.spice]]] \
+        [leakage::figures {zr_base zr_tap_1}]]
+    expect {[dict get $run values zr_base_fa] < 0.001} "zr_base_fa = [dict get $run values zr_base_fa]"
 }
 
 case leakage_bench/missing_cell_fails {
-    expect_error "ngspice failed on missing*" { bench_run missing tests/cases/leakage/nothing.spice }
+    expect_error "ngspice failed on missing*" {
+        bench_run missing [bench_text [leakage::deck {zr_base zr_tap_1}] [bench_standins [leakage_case nothing.spice]]] \
+            [leakage::figures {zr_base zr_tap_1}]
+    }
+}
+
+# the shunts' share, measured by the second pass: two supply nodes at 1.8 V, and the tap's one
+case leakage_bench/shunt_share {
+    set run [bench_run share [bench_text [leakage::deck {zr_base zr_tap_1}] [bench_standins [leakage_case resistors.spice]]] \
+        [leakage::figures {zr_base zr_tap_1}]]
+    set base [dict get $run values zr_base_shunt_fa]
+    expect {abs($base - $standin_share) < 1e-6} "zr_base_shunt_fa = $base, not $standin_share"
+    set tap [dict get $run values zr_tap_1_shunt_fa]
+    expect {abs($tap - 0.00018) < 1e-6} "zr_tap_1_shunt_fa = $tap, not 0.00018"
+}
+
+# margins
+
+# The stand-ins' currents in fA at 1.8 V: a constant, and one current for each input while it is low, as
+# tests/cases/leakage/margins.spice draws them.
+set margin_currents {
+    zr_inv_2 {ours {5 {A 10}} peer {10 {A 30}}}
+    zr_nand2_1 {ours {5 {A 20 B 10}} peer {10 {A 10 B 5}}}
+    zr_aoi21_1 {ours {5 {A1 10 A2 20 B1 5}} peer {30 {A1 20 A2 5 B1 10}}}
+}
+
+proc bench_ohm_fa {currents state} {
+    lassign $currents total inputs
+    dict for {input value} $state {
+        if {!$value} {
+            set total [expr {$total + [dict get $inputs $input]}]
+        }
+    }
+    return $total
+}
+
+# Each cell's least margin comes in another place: zr_inv_2's in its last state, zr_nand2_1's in its first (and
+# below zero), zr_aoi21_1's in state 101. Every other state's margin is larger.
+case leakage_bench/least_margin_both_orders {
+    set cells [dict keys $margin_currents]
+    set expected [leakage::figures $cells]
+    foreach cell $cells {
+        set inputs [cells::inputs $cell [leakage::own_ports $cell]]
+        foreach state [cells::states $inputs] {
+            lappend expected ${cell}_[cells::state_name $state]_ratio
+        }
+    }
+    set run [bench_run margins [bench_text [leakage::deck $cells] [bench_standins [leakage_case margins.spice]]] $expected]
+    set values [dict get $run values]
+
+    set least {}
+    foreach cell $cells {
+        set inputs [cells::inputs $cell [leakage::own_ports $cell]]
+        set margin ""
+        set index 0
+        foreach state [cells::states $inputs] {
+            set name [cells::state_name $state]
+            set ours [bench_ohm_fa [dict get $margin_currents $cell ours] $state]
+            set theirs [bench_ohm_fa [dict get $margin_currents $cell peer] $state]
+            set figure [dict get $values ${cell}_${name}_fa]
+            expect {[bench_near $figure [expr {$ours + $standin_share}] 0.001]} "${cell}_${name}_fa = $figure, not $ours fA"
+            set figure [dict get $values ${cell}_peer_${name}_fa]
+            expect {[bench_near $figure [expr {$theirs + $standin_share}] 0.001]} "${cell}_peer_${name}_fa = $figure, not $theirs fA"
+            set ratio [dict get $values ${cell}_${name}_ratio]
+            expect {[bench_near $ratio [expr {double($ours) / $theirs}] 1e-4]} "${cell}_${name}_ratio = $ratio"
+            if {$margin eq "" || $theirs - $ours < $margin} {
+                set margin [expr {$theirs - $ours}]
+                set margin_state $index
+            }
+            incr index
+        }
+        set printed [dict get $values ${cell}_margin_fa]
+        expect {[bench_near $printed $margin 0.001]} "${cell}_margin_fa = $printed, not $margin"
+        set printed [dict get $values ${cell}_margin_state]
+        expect {$printed == $margin_state} "${cell}_margin_state = $printed, not $margin_state"
+        lappend least $margin_state $margin
+    }
+    expect {$least eq {1 5 0 -10 5 10}} "the cases' least margins are $least, not in the last, first and a middle state"
+}
+
+# a zero peer current
+
+# The inverter's peer draws nothing in state 1 and the tie's peer nothing at all: their ratios are not printed,
+# the deck says why, and nothing is divided by zero.
+case leakage_bench/zero_peer_current {
+    set cells {zr_inv_2 zr_tiehi_1}
+    set run [bench_run zero_peer [bench_text [leakage::deck $cells] [bench_standins [leakage_case zero_peer.spice]]] \
+        [concat [leakage::figures $cells] zr_inv_2_0_ratio]]
+    set values [dict get $run values]
+    expect {[bench_near [dict get $values zr_inv_2_peer_1_fa] $standin_share 0.0001]} "zr_inv_2_peer_1_fa = [dict get $values zr_inv_2_peer_1_fa]"
+    expect {[bench_near [dict get $values zr_tiehi_1_peer_fa] $standin_share 0.0001]} "zr_tiehi_1_peer_fa = [dict get $values zr_tiehi_1_peer_fa]"
+    expect {[bench_near [dict get $values zr_inv_2_0_ratio] 0.7 1e-4]} "zr_inv_2_0_ratio = [dict get $values zr_inv_2_0_ratio]"
+    foreach ratio {zr_inv_2_1_ratio zr_tiehi_1_ratio} {
+        expect {$ratio ni [dict get $run printed]} "$ratio is printed"
+        expect {[string match "*$ratio not printed: the peer draws under 1 fA, so it is not divided by*" [dict get $run log]]} \
+            "the log does not say why $ratio is missing"
+    }
+    expect {[bench_near [dict get $values zr_inv_2_margin_fa] -4 0.001]} "zr_inv_2_margin_fa = [dict get $values zr_inv_2_margin_fa]"
+    expect {[dict get $values zr_inv_2_margin_state] == 1}
+    expect {[bench_near [dict get $values zr_tiehi_1_margin_fa] -10 0.001]} "zr_tiehi_1_margin_fa = [dict get $values zr_tiehi_1_margin_fa]"
+}
+
+# failures
+
+case leakage_bench/missing_peer_netlist_fails {
+    set message [expect_error "ngspice failed on no_peer*" {
+        bench_run no_peer [bench_text [leakage::deck zr_inv_2] [bench_standins [leakage_case no_peer.spice]]] [leakage::figures zr_inv_2]
+    }]
+    expect {[string match -nocase "*sky130_fd_sc_hd__inv_2*" $message]} "the failure does not name the missing subcircuit: $message"
+}
+
+# A figure whose vector was never made: ngspice prints "zr_inv_2_0_fa = " and an error, and the run fails.
+case leakage_bench/unmade_figure_fails {
+    set text [bench_text [leakage::deck zr_inv_2] [bench_standins [leakage_case margins.spice]]]
+    set text [string map {"let zr_inv_2_0_fa = " "let zr_inv_2_0_unused = "} $text]
+    set message [expect_error "ngspice failed on unmade*" { bench_run unmade $text [leakage::figures zr_inv_2] }]
+    expect {[string match "*zr_inv_2_0_fa*" $message]} "the failure does not name the figure: $message"
+}
+
+case leakage_bench/reader_refuses_bad_figures {
+    set expected {zr_inv_2_0_fa zr_inv_2_peer_0_fa}
+    expect_error "*values_garbled.txt:2: zr_inv_2_peer_0_fa has the value '1.5e-3x', which is not a number" {
+        ngspice::read_values [leakage_case values_garbled.txt] $expected
+    }
+    expect_error "*values_empty.txt:2: an unparsed line: zr_inv_2_peer_0_fa = " {
+        ngspice::read_values [leakage_case values_empty.txt] $expected
+    }
+    expect_error "*values_missing.txt has no zr_inv_2_peer_0_fa" {
+        ngspice::read_values [leakage_case values_missing.txt] $expected
+    }
+}
+
+# the committed deck
+
+case leakage_bench/committed_deck_is_generated {
+    expect {[leakage::read_deck] eq [leakage::deck [leakage::cells]]} \
+        "benches/leakage.sp is not what benches/leakage.tcl writes (tclsh benches/leakage.tcl)"
+    set status [catch {exec tclsh benches/leakage.tcl check 2>@1} output]
+    expect {$status == 0} $output
+}
+
+# The committed deck on a stand-in of every cell, each drawing 10 fA (the tap 1 fA): every figure is printed.
+case leakage_bench/committed_deck_prints_every_figure {
+    set handle [open benches/leakage.sp]
+    set deck [read $handle]
+    close $handle
+    set cells [leakage::cells]
+    set expected [leakage::figures $cells]
+    foreach cell $cells {
+        if {$cell in $leakage::plain} {
+            continue
+        }
+        set inputs [cells::inputs $cell [leakage::own_ports $cell]]
+        foreach state [cells::states $inputs] {
+            set name [cells::state_name $state]
+            lappend expected [expr {$name eq "" ? "${cell}_ratio" : "${cell}_${name}_ratio"}]
+        }
+    }
+    set run [bench_run every_cell [bench_text $deck [bench_standins [leakage_case every_cell.spice]]] $expected]
+    dict for {name value} [dict get $run values] {
+        switch -glob -- $name {
+            zr_tap_1_fa { set want 1.00018 }
+            zr_tap_1_shunt_fa { set want 0.00018 }
+            *_shunt_fa { set want $standin_share }
+            *_balance_fa { set want 0 }
+            *_margin_fa - *_margin_state { set want 0 }
+            *_ratio { set want 1 }
+            default { set want [expr {10 + $standin_share}] }
+        }
+        expect {[bench_near $value $want 0.001]} "$name = $value, not $want"
+    }
+}
+
+# a second simulation: zr_inv_2 against its lone devices
+
+# the extracted netlists, made by signoff extract when one is missing
+proc bench_extracted {cells} {
+    set missing {}
+    foreach cell $cells {
+        if {![file readable [file join build extracted $cell.spice]]} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing]} {
+        if {[catch {exec signoff extract signoff/zr.toml {*}$missing 2>@1} output]} {
+            error "signoff extract signoff/zr.toml $missing failed: [string range $output end-600 end]"
+        }
+    }
+    set paths {}
+    foreach cell $cells {
+        set path [file join build extracted $cell.spice]
+        if {![file readable $path]} {
+            error "$path is not there after signoff extract signoff/zr.toml $cell"
+        }
+        lappend paths [file normalize $path]
+    }
+    return $paths
+}
+
+# The MOS devices of a subcircuit as dicts of name, terminals (d g s b), model and parameters, each with every
+# size that a lone copy must share.
+proc bench_devices {path cell} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set devices {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        if {!$inside || ![regexp -nocase {^x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S*fet\S*} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set parameters [lrange $words 6 end]
+        foreach size {w l ad as pd ps} {
+            if {![regexp -nocase "(^| )$size=" [join $parameters]]} {
+                error "$path: [lindex $words 0] has no $size"
+            }
+        }
+        lappend devices [dict create name [lindex $words 0] terminals [lrange $words 1 4] model [lindex $words 5] \
+            parameters $parameters]
+    }
+    if {![llength $devices]} {
+        error "$path has no MOS device in $cell"
+    }
+    return $devices
+}
+
+# The lone copies of the off devices, each on its own sources at the voltages of its nets. The deck prints the
+# current that the sources at VDD deliver on every net but the inputs, in fA, as lone_fa.
+proc bench_lone_deck {devices voltages inputs header} {
+    set vdd [dict get $voltages VPWR]
+    set lines [list "* lone off devices" {*}$header]
+    set delivered {}
+    set index 0
+    foreach device $devices {
+        set levels {}
+        foreach net [dict get $device terminals] {
+            if {![dict exists $voltages $net]} {
+                error "[dict get $device name] is on $net, whose voltage the state does not fix"
+            }
+            lappend levels [dict get $voltages $net]
+        }
+        lassign $levels drain gate source bulk
+        set on [expr {[string match *nfet* [dict get $device model]] ? $gate == $vdd : $gate == 0}]
+        if {$on} {
+            if {$drain != $source || $drain != $bulk} {
+                error "[dict get $device name] is on with its drain, source and bulk apart, so its lone copy would not be off"
+            }
+            continue
+        }
+        set nodes {}
+        foreach terminal {d g s b} net [dict get $device terminals] level $levels {
+            set node $terminal$index
+            lappend nodes $node
+            lappend lines "v$node $node 0 $level"
+            if {$level == $vdd && $net ni $inputs} {
+                lappend delivered "i(v$node)"
+            }
+        }
+        lappend lines "x$index [join $nodes] [dict get $device model] [join [dict get $device parameters]]"
+        incr index
+    }
+    lappend lines ".control" "option abstol=$leakage::abstol" "op" "let lone_fa = -([join $delivered { + }]) * 1e15" \
+        "echo \"lone_fa = \$&lone_fa\" >> values.txt" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# the voltages of an inverter's nets in a state
+proc bench_inverter_voltages {vdd a} {
+    return [dict create VPWR $vdd VPB $vdd VGND 0 VNB 0 A [expr {$a ? $vdd : 0}] Y [expr {$a ? 0 : $vdd}]]
+}
+
+# Each state's figure of zr_inv_2 equals the summed currents of its off devices simulated alone, within 1% and the
+# round-off that the deck reports (zr_inv_2_balance_fa, which must stay under 0.5 fA), and the two states differ by
+# far more, so a factor of 2 or the states swapped would fail.
+case leakage_bench/inv_2_against_lone_devices {
+    lassign [bench_extracted {zr_inv_2 sky130_fd_sc_hd__inv_2}] ours theirs
+    set header [bench_kit $zr::gmin]
+    set vdd [dict get $zr::corners tt_025C_1v80 vdd]
+    set devices [bench_devices $ours zr_inv_2]
+    set runs [list [list inv_2_bench [bench_text [leakage::deck zr_inv_2] [concat $header [list ".include $ours" ".include $theirs"]]] \
+        [leakage::figures zr_inv_2]]]
+    foreach a {0 1} {
+        lappend runs [list inv_2_lone_$a [bench_lone_deck $devices [bench_inverter_voltages $vdd $a] {A} $header] {lone_fa}]
+    }
+    set results [bench_runs $runs]
+    set balance [expr {abs([dict get $results inv_2_bench values zr_inv_2_balance_fa])}]
+    expect {$balance < 0.5} "zr_inv_2_balance_fa = $balance fA"
+    foreach a {0 1} {
+        set figure [dict get $results inv_2_bench values zr_inv_2_${a}_fa]
+        set lone($a) [dict get $results inv_2_lone_$a values lone_fa]
+        expect {$lone($a) > 0} "the lone devices of state $a deliver $lone($a) fA"
+        expect {abs($figure - $lone($a)) <= 0.01 * $lone($a) + $balance} \
+            "zr_inv_2_${a}_fa = $figure, its lone devices $lone($a) fA, the round-off $balance fA"
+    }
+    set ratio [expr {max($lone(0), $lone(1)) / min($lone(0), $lone(1))}]
+    expect {$ratio > 1.1} "the states' lone currents ($lone(0) and $lone(1) fA) are too close to tell them apart"
+}
+
+# finding 6: an extra shared-drain junction
+
+# At the project's gmin the extra off nfet on Y adds its own current and no more; at 1e-12 S it adds gmin x VDD
+# (1.8 pA) besides, which the lone device at 1e-12 carries too.
+case leakage_bench/extra_junction_gmin {
+    set handle [open signoff/zr.toml]
+    set configuration [read $handle]
+    close $handle
+    expect {[regexp "\\\[spice\\\]\[^\\\[\]*options = \"\[^\"\]*gmin=$zr::gmin\[ \"\]" $configuration]} \
+        "signoff/zr.toml's \[spice\] options do not set gmin=$zr::gmin, the template's"
+
+    set cells_file [file normalize [leakage_case extra_junction.spice]]
+    set vdd [dict get $zr::corners tt_025C_1v80 vdd]
+    set extra {}
+    foreach device [bench_devices $cells_file zr_inv_2] {
+        if {[dict get $device name] eq "Xextra"} {
+            set extra [list $device]
+        }
+    }
+    expect {[llength $extra] == 1} "the case has no Xextra"
+    set runs {}
+    foreach gmin [list $zr::gmin 1e-12] {
+        set header [bench_kit $gmin]
+        lappend runs [list extra_bench_$gmin [bench_text [leakage::deck zr_inv_2] [concat $header [list ".include $cells_file"]]] \
+            [leakage::figures zr_inv_2]]
+        lappend runs [list extra_lone_$gmin [bench_lone_deck $extra [bench_inverter_voltages $vdd 0] {A} $header] {lone_fa}]
+    }
+    set results [bench_runs $runs]
+    foreach gmin [list $zr::gmin 1e-12] {
+        set values [dict get $results extra_bench_$gmin values]
+        set added($gmin) [expr {[dict get $values zr_inv_2_0_fa] - [dict get $values zr_inv_2_peer_0_fa]}]
+        set unbiased($gmin) [expr {[dict get $values zr_inv_2_1_fa] - [dict get $values zr_inv_2_peer_1_fa]}]
+        set own($gmin) [dict get $results extra_lone_$gmin values lone_fa]
+    }
+    set term [expr {1e-12 * $vdd * 1e15}]
+    set own_current $own($zr::gmin)
+    expect {$own_current > 0} "the lone extra device delivers $own_current fA"
+    expect {abs($added($zr::gmin) - $own_current) <= 0.01 * $own_current + 0.002} \
+        "at gmin $zr::gmin the extra junction adds $added($zr::gmin) fA, its own current is $own_current fA"
+    expect {abs($added(1e-12) - $own_current - $term) <= 0.01 * $term} \
+        "at gmin 1e-12 the extra junction adds $added(1e-12) fA, not $own_current + $term fA"
+    expect {abs($own(1e-12) - $own_current - $term) <= 0.01 * $term} \
+        "at gmin 1e-12 the lone device delivers $own(1e-12) fA, not $own_current + $term fA"
+    foreach gmin [list $zr::gmin 1e-12] {
+        expect {abs($unbiased($gmin)) < 0.01} "with Y low the unbiased extra device adds $unbiased($gmin) fA at gmin $gmin"
+    }
 }

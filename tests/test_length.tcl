@@ -166,7 +166,7 @@ case length/device_geometry {
 
 # the cards' bins, lmax included; ngspice refuses L = 0.18 (length/probe_kit_lmax)
 case length/bins_from_kit {
-    set candidates [length::candidates [length::lib_path]]
+    set candidates [length::candidates [ngspice::lib_path]]
     expect {[dict get $candidates nfet] eq {150 155 160 165 170 175 180}} [dict get $candidates nfet]
     expect {[dict get $candidates pfet] eq {150 155 160 165 170 175 180}} [dict get $candidates pfet]
 }
@@ -200,22 +200,22 @@ case length/bin_lengths_limits {
 
 # ngspice output
 
-case length/read_currents {
-    set values [length::read_currents [length_case currents_good.txt] {va#branch vb#branch}]
+case ngspice/read_values {
+    set values [ngspice::read_values [length_case currents_good.txt] {va#branch vb#branch}]
     expect {[dict get $values va#branch] == 1e-15}
     expect {[dict get $values vb#branch] == -2.5e-16}
-    expect_error "*currents_good.txt has no vc#branch*" { length::read_currents [length_case currents_good.txt] {va#branch vc#branch} }
-    expect_error "*currents_unparsed.txt:3: an unparsed line*" { length::read_currents [length_case currents_unparsed.txt] {va#branch} }
-    expect_error "*currents_garbled.txt:2: va#branch has the value '1.0000x0e-15'*" { length::read_currents [length_case currents_garbled.txt] {va#branch} }
-    expect_error "*currents_nan.txt:1: va#branch has the value 'nan'*" { length::read_currents [length_case currents_nan.txt] {vb#branch} }
-    expect_error "*currents_twice.txt:2: va#branch is printed twice*" { length::read_currents [length_case currents_twice.txt] {va#branch} }
-    expect_error "*nothing.txt is not there*" { length::read_currents [length_case nothing.txt] {va#branch} }
+    expect_error "*currents_good.txt has no vc#branch*" { ngspice::read_values [length_case currents_good.txt] {va#branch vc#branch} }
+    expect_error "*currents_unparsed.txt:3: an unparsed line*" { ngspice::read_values [length_case currents_unparsed.txt] {va#branch} }
+    expect_error "*currents_garbled.txt:2: va#branch has the value '1.0000x0e-15'*" { ngspice::read_values [length_case currents_garbled.txt] {va#branch} }
+    expect_error "*currents_nan.txt:1: va#branch has the value 'nan'*" { ngspice::read_values [length_case currents_nan.txt] {vb#branch} }
+    expect_error "*currents_twice.txt:2: va#branch is printed twice*" { ngspice::read_values [length_case currents_twice.txt] {va#branch} }
+    expect_error "*nothing.txt is not there*" { ngspice::read_values [length_case nothing.txt] {va#branch} }
 }
 
 # a probe reads the current into the load, and the supply's own current has the other sense
 case length/run_probe_sense {
     set folder [length_scratch probe]
-    set results [length::run_decks [list [list $folder [read_case probe.spice] {vprobe#branch vsupply#branch}]]]
+    set results [ngspice::run [list [list $folder [read_case probe.spice] {vprobe#branch vsupply#branch}]]]
     expect {[dict get [lindex $results 0] vprobe#branch] == 1e-3}
     expect {[dict get [lindex $results 0] vsupply#branch] == -1e-3}
 }
@@ -223,20 +223,20 @@ case length/run_probe_sense {
 # the kit's ngspice settings
 
 case length/kit_settings {
-    expect {[length::kit_settings [length_case spinit_good]] eq {{set ngbehavior=hsa} {set ng_nomodcheck}}}
-    expect {[length::kit_settings [length::spinit_path]] eq {{set ngbehavior=hsa} {set ng_nomodcheck}}} [length::kit_settings [length::spinit_path]]
-    expect_error "*spinit_unparsed:3: an unparsed line: ngbehavior hsa*" { length::kit_settings [length_case spinit_unparsed] }
-    expect_error "*spinit_nobehavior sets no ngbehavior*" { length::kit_settings [length_case spinit_nobehavior] }
-    expect_error "*nokit*spinit are not there*" { length::kit_settings [file join build tests length nokit spinit] }
+    expect {[ngspice::kit_settings [length_case spinit_good]] eq {{set ngbehavior=hsa} {set ng_nomodcheck}}}
+    expect {[ngspice::kit_settings [ngspice::spinit_path]] eq {{set ngbehavior=hsa} {set ng_nomodcheck}}} [ngspice::kit_settings [ngspice::spinit_path]]
+    expect_error "*spinit_unparsed:3: an unparsed line: ngbehavior hsa*" { ngspice::kit_settings [length_case spinit_unparsed] }
+    expect_error "*spinit_nobehavior sets no ngbehavior*" { ngspice::kit_settings [length_case spinit_nobehavior] }
+    expect_error "*nokit*spinit are not there*" { ngspice::kit_settings [file join build tests length nokit spinit] }
 }
 
 case length/kit_settings_missing {
     set saved $::env(PDK_ROOT)
-    unset -nocomplain length::settings
+    unset -nocomplain ngspice::settings
     set ::env(PDK_ROOT) [file normalize [length_scratch nokit]]
-    set outcome [catch { length::run_decks [list [list [length_scratch no_settings] [read_case probe.spice] {vprobe#branch}]] } message]
+    set outcome [catch { ngspice::run [list [list [length_scratch no_settings] [read_case probe.spice] {vprobe#branch}]] } message]
     set ::env(PDK_ROOT) $saved
-    unset -nocomplain length::settings
+    unset -nocomplain ngspice::settings
     expect {$outcome == 1}
     expect {[string match "*ngspice/spinit are not there*" $message]} $message
 }
@@ -244,11 +244,11 @@ case length/kit_settings_missing {
 # every run folder's .spiceinit holds the kit's settings and one thread
 case length/spiceinit_from_kit {
     set folder [length_scratch spiceinit]
-    length::run_decks [list [list $folder [read_case probe.spice] {vprobe#branch}]]
+    ngspice::run [list [list $folder [read_case probe.spice] {vprobe#branch}]]
     set handle [open [file join $folder .spiceinit]]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    expect {$lines eq [concat [length::kit_settings [length::spinit_path]] {{set num_threads=1}}]} $lines
+    expect {$lines eq [concat [ngspice::kit_settings [ngspice::spinit_path]] {{set num_threads=1}}]} $lines
     set handle [open [file join $folder ngspice.log]]
     set log [read $handle]
     close $handle
@@ -296,12 +296,12 @@ case length/probe_split_both_orders {
 # without the kit's hsa mode the same ngspice takes L = lmax into the bin, which is why the settings matter
 case length/probe_without_kit_mode {
     set folder [length_scratch probe_plain]
-    set saved [length::settings]
-    set length::settings {{set ng_nomodcheck}}
+    set saved [ngspice::settings]
+    set ngspice::settings {{set ng_nomodcheck}}
     set outcome [catch {
         length::probe [length_case binning.lib.spice] [list [list [file join $folder 180] probe [dict create a [probe_device 180]]]]
     } message]
-    set length::settings $saved
+    set ngspice::settings $saved
     expect {$outcome == 0} $message
     expect {[dict get [lindex $message 0 0] a] eq ""} $message
 }
@@ -355,7 +355,7 @@ case length/probe_kit_lmax {
     foreach l {175 180} {
         lappend groups [list [file join $folder $l] tt [dict create a [dict create type nfet model $model w 0.36 l_nm $l]]]
     }
-    lassign [length::probe [length::lib_path] $groups] results
+    lassign [length::probe [ngspice::lib_path] $groups] results
     expect {[dict get [lindex $results 0] a] eq ""} [lindex $results 0]
     expect {[dict get [lindex $results 1] a] eq "ngspice: could not find a valid modelname"} [lindex $results 1]
 }
@@ -363,15 +363,15 @@ case length/probe_kit_lmax {
 case length/run_failing_deck {
     set folder [length_scratch failing]
     expect_error "*failing: ngspice: *unknown subckt*" {
-        length::run_decks [list [list $folder [read_case failing.spice] {v1#branch}]]
+        ngspice::run [list [list $folder [read_case failing.spice] {v1#branch}]]
     }
 }
 
 case length/run_missing_measurement {
     set good [length_scratch good]
     set lacking [length_scratch lacking]
-    expect_error "*lacking: *currents.txt has no vmissing#branch*" {
-        length::run_decks [list [list $good [read_case probe.spice] {vprobe#branch}] [list $lacking [read_case probe.spice] {vprobe#branch vmissing#branch}]] 2
+    expect_error "*lacking: *values.txt has no vmissing#branch*" {
+        ngspice::run [list [list $good [read_case probe.spice] {vprobe#branch}] [list $lacking [read_case probe.spice] {vprobe#branch vmissing#branch}]] 2
     }
 }
 
@@ -379,7 +379,7 @@ case length/run_without_ngspice {
     set path $::env(PATH)
     set ::env(PATH) [file normalize [length_scratch empty_path]]
     unset -nocomplain ::auto_execs
-    set outcome [catch { length::run_decks [list [list [length_scratch no_tool] [read_case probe.spice] {vprobe#branch}]] } message]
+    set outcome [catch { ngspice::run [list [list [length_scratch no_tool] [read_case probe.spice] {vprobe#branch}]] } message]
     set ::env(PATH) $path
     unset -nocomplain ::auto_execs
     expect {$outcome == 1}
@@ -436,10 +436,10 @@ case length/hand_check_off_devices {
         }
     }
     set deck [string map [list ".control\n" "[join $copies \n]\n.control\n" \
-        "print all > currents.txt\n" "print all > currents.txt\nprint [join $inner] > inner.txt\n"] $deck]
+        "print all > values.txt\n" "print all > values.txt\nprint [join $inner] > inner.txt\n"] $deck]
     set expected [concat [length::expected $circuits] {vcopyn#branch vcopyp#branch}]
-    set currents [lindex [length::run_decks [list [list $folder $deck $expected]]] 0]
-    set device [length::read_currents [file join $folder inner.txt] $inner]
+    set currents [lindex [ngspice::run [list [list $folder $deck $expected]]] 0]
+    set device [ngspice::read_values [file join $folder inner.txt] $inner]
 
     foreach circuit $circuits copy {vcopyn#branch vcopyp#branch} sense {1 -1} {
         set figures [length::circuit_figures $circuit $currents]

@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
 # device length study: sleep leakage of the base devices against L at every corner
 
-source [file join [file dirname [file normalize [info script]]] .. .. tech zr_template.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. char ngspice.tcl]
 
 namespace eval length {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
     variable build build/studies/length
     variable report_path build/studies/length/length.md
-    variable jobs 2
 
     # off special devices at other gmin values, and their corners
     variable gmin_probe {
@@ -28,13 +27,6 @@ namespace eval length {
     variable families {special regular}
 }
 
-proc length::lib_path {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set, so the kit's combined models can't be found"
-    }
-    return [file join $env(PDK_ROOT) $zr::kit libs.tech combined sky130.lib.spice]
-}
 
 # model reading
 
@@ -245,7 +237,7 @@ proc length::probe_deck {lib section devices} {
         set pins [expr {[dict get $device type] eq "nfet" ? "vdd 0 0 0" : "0 vdd vdd vdd"}]
         lappend lines "x$name $pins [dict get $device model] w=[dict get $device w] l=[expr {[dict get $device l_nm] / 1000.0}]"
     }
-    lappend lines "" ".control" "op" "print all > currents.txt" ".endc" ".end"
+    lappend lines "" ".control" "op" "print all > values.txt" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -273,7 +265,7 @@ proc length::probe {lib groups} {
         }
         lappend runs [list $folder [length::probe_deck $lib $section $devices] {vsupply#branch}]
     }
-    set outcomes [length::launch $runs]
+    set outcomes [ngspice::launch $runs]
     set decks [llength $runs]
 
     set results {}
@@ -284,7 +276,7 @@ proc length::probe {lib groups} {
         set reason [length::refusal [lindex $outcome 1]]
         set result [dict create]
         if {$reason eq ""} {
-            length::outcome_currents $run $outcome
+            ngspice::outcome_values $run $outcome
             foreach name [dict keys $devices] {
                 dict set result $name ""
             }
@@ -301,11 +293,11 @@ proc length::probe {lib groups} {
 
     if {[llength $split_runs]} {
         incr decks [llength $split_runs]
-        foreach key $split_keys run $split_runs outcome [length::launch $split_runs] {
+        foreach key $split_keys run $split_runs outcome [ngspice::launch $split_runs] {
             lassign $key index name
             set reason [length::refusal [lindex $outcome 1]]
             if {$reason eq ""} {
-                length::outcome_currents $run $outcome
+                ngspice::outcome_values $run $outcome
             }
             set result [lindex $results $index]
             dict set result $name $reason
@@ -431,7 +423,7 @@ proc length::deck {title corner gmin circuits} {
     set process [dict get $zr::corners $corner process]
     set vdd [dict get $zr::corners $corner vdd]
     set temp [dict get $zr::corners $corner temp]
-    set lines [list "* $title" ".lib \"[length::lib_path]\" $process" ".option gmin=$gmin" ".temp $temp" "vsupply vdd 0 $vdd" ""]
+    set lines [list "* $title" ".lib \"[ngspice::lib_path]\" $process" ".option gmin=$gmin" ".temp $temp" "vsupply vdd 0 $vdd" ""]
     foreach circuit $circuits {
         dict for {role device} [dict get $circuit devices] {
             set pins {}
@@ -448,7 +440,7 @@ proc length::deck {title corner gmin circuits} {
         }
         lappend lines ""
     }
-    lappend lines ".control" "op" "print all > currents.txt" ".endc" ".end"
+    lappend lines ".control" "op" "print all > values.txt" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -462,216 +454,6 @@ proc length::expected {circuits} {
         }
     }
     return $names
-}
-
-# running ngspice
-
-proc length::read_currents {path expected} {
-    if {![file readable $path]} {
-        error "$path is not there, so ngspice printed no currents"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set values [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            error "$path:$number: an unparsed line: $line"
-        }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "$path:$number: $name has the value '$value', which is not a number"
-        }
-        if {[dict exists $values $name]} {
-            error "$path:$number: $name is printed twice"
-        }
-        dict set values $name $value
-    }
-    set found [dict create]
-    foreach name $expected {
-        if {![dict exists $values $name]} {
-            error "$path has no $name"
-        }
-        dict set found $name [dict get $values $name]
-    }
-    return $found
-}
-
-proc length::check_log {log status} {
-    foreach line [split $log \n] {
-        if {[regexp -nocase {error|warning|could not|cannot|abort|singular|not converge|timestep too small} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    if {$status ne "0"} {
-        error "ngspice exited with status $status"
-    }
-}
-
-proc length::spinit_path {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set, so the kit's ngspice settings can't be found"
-    }
-    return [file join $env(PDK_ROOT) $zr::kit libs.tech ngspice spinit]
-}
-
-# The set lines of the kit's spinit, which every deck runs with. They must set ngbehavior, because it changes
-# which model bins ngspice takes.
-proc length::kit_settings {path} {
-    if {![file readable $path]} {
-        error "the kit's ngspice settings $path are not there, so no deck can run as the kit runs ngspice"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set settings {}
-    set behaviour ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {![regexp {^set\s+([A-Za-z_][A-Za-z0-9_]*)(?:\s*=\s*(\S+))?$} $line -> name value]} {
-            error "$path:$number: an unparsed line: $line"
-        }
-        if {$value eq ""} {
-            lappend settings "set $name"
-        } else {
-            lappend settings "set $name=$value"
-        }
-        if {$name eq "ngbehavior"} {
-            set behaviour $value
-        }
-    }
-    if {$behaviour eq ""} {
-        error "$path sets no ngbehavior, so the decks' model binning is not the kit's"
-    }
-    return $settings
-}
-
-# the kit's settings, read once
-proc length::settings {} {
-    variable settings
-    if {![info exists settings]} {
-        set settings [length::kit_settings [length::spinit_path]]
-    }
-    return $settings
-}
-
-proc length::behaviour {} {
-    foreach setting [length::settings] {
-        if {[regexp {^set ngbehavior=(\S+)$} $setting -> value]} {
-            return $value
-        }
-    }
-    error "the kit's ngspice settings set no ngbehavior"
-}
-
-proc length::finished {index channel} {
-    variable running
-    variable outcome
-    append outcome($index,log) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set status "killed by [lindex $code 2]"
-        }
-    }
-    set outcome($index,status) $status
-    incr running -1
-}
-
-# Runs of {folder deck expected}, at most jobs at once, each with the kit's settings and one thread. Returns
-# {status log} of each run.
-proc length::launch {runs {jobs ""}} {
-    variable running
-    variable outcome
-    if {$jobs eq ""} {
-        set jobs $length::jobs
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    set settings [length::settings]
-    global env
-    set env(OMP_NUM_THREADS) 1
-    array unset outcome
-    set running 0
-    set here [pwd]
-    set index 0
-    foreach run $runs {
-        lassign $run folder deck
-        file delete -force $folder
-        file mkdir $folder
-        set handle [open [file join $folder deck.spice] w]
-        puts -nonewline $handle $deck
-        close $handle
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle [join $settings \n]
-        puts $handle "set num_threads=1"
-        close $handle
-
-        while {$running >= $jobs} {
-            vwait length::running
-        }
-        cd $folder
-        set channel [open |[list ngspice -b deck.spice 2>@1] r]
-        cd $here
-        fconfigure $channel -blocking 0
-        set outcome($index,log) ""
-        incr running
-        fileevent $channel readable [list length::finished $index $channel]
-        incr index
-    }
-    while {$running > 0} {
-        vwait length::running
-    }
-
-    set outcomes {}
-    set index 0
-    foreach run $runs {
-        set handle [open [file join [lindex $run 0] ngspice.log] w]
-        puts -nonewline $handle $outcome($index,log)
-        close $handle
-        lappend outcomes [list $outcome($index,status) $outcome($index,log)]
-        incr index
-    }
-    return $outcomes
-}
-
-# the currents of one finished run
-proc length::outcome_currents {run outcome} {
-    lassign $run folder deck expected
-    lassign $outcome status log
-    if {[catch {
-        length::check_log $log $status
-        set currents [length::read_currents [file join $folder currents.txt] $expected]
-    } message]} {
-        error "$folder: $message"
-    }
-    return $currents
-}
-
-proc length::run_decks {runs {jobs ""}} {
-    set results {}
-    foreach run $runs outcome [length::launch $runs $jobs] {
-        lappend results [length::outcome_currents $run $outcome]
-    }
-    return $results
 }
 
 # figures
@@ -880,7 +662,7 @@ proc length::study {with_gmin} {
     variable build
     variable gmin_probe
     variable types
-    set lib [length::lib_path]
+    set lib [ngspice::lib_path]
     set sweep [length::sweep $lib]
 
     set runs {}
@@ -904,7 +686,7 @@ proc length::study {with_gmin} {
             }
         }
     }
-    set results [length::run_decks $runs]
+    set results [ngspice::run $runs]
 
     set figures [dict create sweep $sweep imbalance 0.0]
     foreach step $plan currents $results {
@@ -995,7 +777,7 @@ proc length::report {figures} {
     set nfet_regular [dict get $zr::models nfet regular]
     set pfet_regular [dict get $zr::models pfet regular]
     set candidates [lsort -integer -unique [concat {*}[dict values [dict get $sweep candidates]]]]
-    set behaviour [length::behaviour]
+    set behaviour [ngspice::behaviour]
     set out {}
 
     lappend out "<!-- generated by studies/length/length.tcl (tclsh studies/length/length.tcl report); edit the driver, not this file -->"
@@ -1086,7 +868,7 @@ proc length::report {figures} {
     lappend out "## What was simulated" ""
     lappend out "Each corner is one ngspice deck on the kit's combined models (`\$PDK_ROOT/$zr::kit/libs.tech/combined/sky130.lib.spice`, section tt, ss or ff),\
         at the corner's VDD and temperature, with `.option gmin=$zr::gmin`. Every deck, the probes included, runs with the kit's ngspice settings,\
-        which the study reads from `\$PDK_ROOT/$zr::kit/libs.tech/ngspice/spinit` ([join [lmap setting [length::settings] {string cat "`" $setting "`"}] {, }])\
+        which the study reads from `\$PDK_ROOT/$zr::kit/libs.tech/ngspice/spinit` ([join [lmap setting [ngspice::settings] {string cat "`" $setting "`"}] {, }])\
         and writes into the run folder's `.spiceinit`, so ngspice bins the models as it does in sign-off." ""
     lappend out "An off nfet has G, S and B at 0 V and D at VDD, and an off pfet has G, S and B at VDD and D at 0 V.\
         Every terminal of every device is connected to its bias through its own 0 V source, whose current is the current into that terminal.\
@@ -1249,14 +1031,14 @@ proc length::usage {} {
 proc length::main {arguments} {
     variable root
     variable report_path
-    variable jobs
+    global env
     cd $root
     set mode [lindex $arguments 0]
     foreach {option value} [lrange $arguments 1 end] {
         if {$option ne "-jobs" || ![string is integer -strict $value] || $value < 1} {
             error [length::usage]
         }
-        set jobs $value
+        set env(ZR_JOBS) $value
     }
     switch -- $mode {
         report {

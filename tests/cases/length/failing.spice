@@ -3,6 +3,6 @@ v1 a 0 1
 x1 a 0 zr_no_such_cell
 .control
 op
-print all > currents.txt
+print all > values.txt
 .endc
 .end

@@ -4,6 +4,6 @@ vprobe top a 0
 r1 a 0 1k
 .control
 op
-print all > currents.txt
+print all > values.txt
 .endc
 .end

@@ -1,0 +1,458 @@
+#!/usr/bin/env tclsh
+# the leakage bench's deck: tclsh benches/leakage.tcl writes benches/leakage.sp, and "check" compares them
+
+source [file join [file dirname [file normalize [info script]]] .. tech zr_template.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char cells.tcl]
+
+namespace eval leakage {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+    variable deck_path benches/leakage.sp
+
+    # cells with no logic, every port at its rail
+    variable plain {zr_base zr_tap_1}
+
+    # The base floats, so every node of the deck is shunted to ground. A second pass of operating points at
+    # probe_rshunt measures the shunts' share of each figure, which grows as 1/R.
+    variable rshunt 1e19
+    variable probe_rshunt 1e17
+
+    # a peer current under this magnitude, in fA, is not divided by
+    variable ratio_floor 1
+
+    # at 1e-20 one operating point of the second pass did not converge at ff_n40C_1v95
+    variable abstol 1e-18
+
+    variable rails {VPWR high VPB high VGND low VNB low}
+}
+
+proc leakage::hd_path {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the sky130_fd_sc_hd netlists can't be found"
+    }
+    return [file join $env(PDK_ROOT) $zr::kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+}
+
+proc leakage::own_ports {cell} {
+    variable root
+    return [cells::ports [file join $root cells $cell.spice] $cell]
+}
+
+proc leakage::check_rails {cell ports} {
+    variable rails
+    foreach rail [dict keys $rails] {
+        if {$rail ni $ports} {
+            error "$cell: the supply $rail is not a port of its netlist ($ports)"
+        }
+    }
+}
+
+# An instance: its tag (the stem of its node, source and figure names), cell, ports in order, input values
+# and open outputs.
+proc leakage::instance {tag cell ports state outputs} {
+    return [dict create tag $tag cell $cell ports $ports state $state outputs $outputs]
+}
+
+# Every cell as a dict: kind (plain or logic), its instances, and for a logic cell its state names, each with
+# our instance and the peer's.
+proc leakage::plan {cells} {
+    variable plain
+    variable rails
+    set plan {}
+    foreach cell $cells {
+        if {$cell in $plain} {
+            set ports [leakage::own_ports $cell]
+            foreach port $ports {
+                if {![dict exists $rails $port]} {
+                    error "$cell has the port $port, which is no supply, so it can't be held at a rail"
+                }
+            }
+            dict set plan $cell [dict create kind plain instances [list [leakage::instance $cell $cell $ports {} {}]]]
+            continue
+        }
+
+        set ports [leakage::own_ports $cell]
+        set inputs [cells::inputs $cell $ports]
+        set outputs [dict keys [cells::get $cell outputs]]
+        set peer [cells::get $cell peer]
+        set peer_ports [cells::ports [leakage::hd_path] $peer]
+        leakage::check_rails $peer $peer_ports
+        foreach input $inputs {
+            if {$input ni $peer_ports} {
+                error "$cell: the input $input is not a port of $peer ($peer_ports)"
+            }
+        }
+        set peer_outputs {}
+        foreach port $peer_ports {
+            if {![dict exists $rails $port] && $port ni $inputs} {
+                lappend peer_outputs $port
+            }
+        }
+
+        set instances {}
+        set states {}
+        foreach state [cells::states $inputs] {
+            set name [cells::state_name $state]
+            set ours [expr {$name eq "" ? $cell : "${cell}_$name"}]
+            set theirs [expr {$name eq "" ? "${cell}_peer" : "${cell}_peer_$name"}]
+            lappend instances [leakage::instance $ours $cell $ports $state $outputs]
+            lappend instances [leakage::instance $theirs $peer $peer_ports $state $peer_outputs]
+            lappend states [dict create name $name ours $ours peer $theirs]
+        }
+        dict set plan $cell [dict create kind logic instances $instances peer $peer states $states]
+    }
+    return $plan
+}
+
+proc leakage::level {rail} {
+    return [expr {$rail eq "high" ? "{vdd}" : "0"}]
+}
+
+# the instance's sources and x line
+proc leakage::instance_lines {instance} {
+    variable rails
+    set tag [dict get $instance tag]
+    set cell [dict get $instance cell]
+    set lines {}
+    set nodes {}
+    foreach port [dict get $instance ports] {
+        set node [string tolower ${tag}_$port]
+        if {[dict exists $rails $port]} {
+            lappend lines "[string tolower $port]_$tag $node 0 [leakage::level [dict get $rails $port]]"
+            lappend nodes $node
+        } elseif {[dict exists [dict get $instance state] $port]} {
+            lappend nodes [expr {[dict get $instance state $port] ? "in_high" : "in_low"}]
+        } elseif {$port in [dict get $instance outputs]} {
+            lappend nodes $node
+        } else {
+            error "$cell: the port $port is neither a supply, an input nor an output"
+        }
+    }
+    lappend lines "x$tag [join $nodes] $cell"
+    return $lines
+}
+
+# the instance's VPWR and VPB sources
+proc leakage::high_sources {instance} {
+    set sources {}
+    foreach port {VPWR VPB} {
+        if {$port in [dict get $instance ports]} {
+            lappend sources [string tolower $port]_[dict get $instance tag]
+        }
+    }
+    if {![llength $sources]} {
+        error "[dict get $instance cell] has neither VPWR nor VPB"
+    }
+    return $sources
+}
+
+# The current that the instance's VPWR and VPB sources deliver, in fA: signed for a logic cell, a magnitude for
+# a cell with no logic.
+proc leakage::current {instance kind} {
+    set terms {}
+    foreach source [leakage::high_sources $instance] {
+        lappend terms "i($source)"
+    }
+    if {$kind eq "plain"} {
+        return "abs([join $terms { + }]) * 1e15"
+    }
+    return "-([join $terms { + }]) * 1e15"
+}
+
+# The current that the instance's VGND and VNB sources take back, in fA
+proc leakage::returned {instance} {
+    set tag [dict get $instance tag]
+    return "(i(vgnd_$tag) + i(vnb_$tag)) * 1e15"
+}
+
+# One operating point with only this instance's VPWR and VPB at VDD. The assignments run in the figures plot and
+# read its vectors as {$solved}.current and, where they name it, {$solved}.returned.
+proc leakage::solve_lines {instance kind assignments} {
+    set tag [dict get $instance tag]
+    set lines [list "* $tag"]
+    foreach source [leakage::high_sources $instance] {
+        lappend lines "alter $source dc = \$supply"
+    }
+    lappend lines "op" "let current = [leakage::current $instance $kind]"
+    if {[string match "*.returned*" $assignments]} {
+        lappend lines "let returned = [leakage::returned $instance]"
+    }
+    lappend lines "set solved = \$curplot" "setplot \$figures"
+    foreach assignment $assignments {
+        lappend lines "let $assignment"
+    }
+    lappend lines "destroy \$solved"
+    foreach source [leakage::high_sources $instance] {
+        lappend lines "alter $source dc = 0"
+    }
+    return $lines
+}
+
+proc leakage::echo {name} {
+    return "echo \"$name = \$&$name\""
+}
+
+# one cell's figures, ratios and margin, from the figures plot
+proc leakage::report_lines {cell entry} {
+    variable ratio_floor
+    set lines [list "* $cell"]
+    foreach instance [dict get $entry instances] {
+        lappend lines [leakage::echo [dict get $instance tag]_fa]
+    }
+    if {[dict get $entry kind] eq "plain"} {
+        return $lines
+    }
+
+    foreach state [dict get $entry states] {
+        set ours [dict get $state ours]_fa
+        set theirs [dict get $state peer]_fa
+        set ratio [dict get $state ours]_ratio
+        lappend lines "if abs($theirs) ge $ratio_floor"
+        lappend lines "  let $ratio = $ours / $theirs"
+        lappend lines "  [leakage::echo $ratio]"
+        lappend lines "else"
+        lappend lines "  echo \"$ratio not printed: the peer draws under $ratio_floor fA, so it is not divided by\""
+        lappend lines "end"
+    }
+
+    set margin ${cell}_margin_fa
+    set index ${cell}_margin_state
+    set code 0
+    foreach state [dict get $entry states] {
+        set difference "[dict get $state peer]_fa - [dict get $state ours]_fa"
+        if {$code == 0} {
+            lappend lines "let $margin = $difference" "let $index = 0"
+        } else {
+            lappend lines "let margin = $difference"
+            lappend lines "if margin lt $margin"
+            lappend lines "  let $margin = margin"
+            lappend lines "  let $index = $code"
+            lappend lines "end"
+        }
+        incr code
+    }
+    lappend lines [leakage::echo $margin] [leakage::echo $index]
+    return $lines
+}
+
+# the largest magnitude of one vector over the instances of a cell and its peer
+proc leakage::largest_lines {entry suffix name} {
+    set lines {}
+    set first 1
+    foreach instance [dict get $entry instances] {
+        set vector [dict get $instance tag]_$suffix
+        if {$first} {
+            lappend lines "let $name = $vector"
+            set first 0
+        } else {
+            lappend lines "if abs($vector) gt abs($name)" "  let $name = $vector" "end"
+        }
+    }
+    lappend lines [leakage::echo $name]
+    return $lines
+}
+
+# a paragraph as comment lines of at most 112 characters
+proc leakage::comment {text} {
+    set lines {}
+    set line "*"
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {[string length "$line $word"] > 112} {
+            lappend lines $line
+            set line "*"
+        }
+        append line " $word"
+    }
+    lappend lines $line
+    return $lines
+}
+
+proc leakage::header {} {
+    variable abstol
+    variable rshunt
+    variable probe_rshunt
+    variable ratio_floor
+    set steps [format %g [expr {$rshunt / $probe_rshunt - 1}]]
+    set vdd 0
+    dict for {corner values} $zr::corners {
+        set vdd [expr {max($vdd, [dict get $values vdd])}]
+    }
+    set node_fa [format %.6f [expr {$vdd / $rshunt * 1e15}]]
+    set lines [list "* leakage: generated by benches/leakage.tcl from char/cells.tcl, cells/*.spice and the kit's\
+        sky130_fd_sc_hd.spice" ""]
+    lappend lines {*}[leakage::comment "Each instance has its own VPWR, VPB, VGND and VNB sources, and its figure is the\
+        current that its VPWR and VPB sources deliver, in fA. Every cell of char/cells.tcl is placed once in each input\
+        state beside its sky130_fd_sc_hd peer, whose unused outputs are left open. <cell>_margin_fa is the least over\
+        the states of the peer's figure less ours, and <cell>_margin_state is that state's index, with the first input\
+        as the most significant bit. A ratio is printed only where the peer draws at least $ratio_floor fA, and the\
+        deck says so where it does not."]
+    lappend lines "*"
+    lappend lines {*}[leakage::comment "zr_base floats every node but its rails, which leaves ngspice no operating point,\
+        so every node of the deck is tied to ground through rshunt = $rshunt ohm. ngspice puts the shunt on every node,\
+        the logic cells' and the models' inner nodes included, and each node near VDD adds up to\
+        [format %.2f $vdd] V / $rshunt ohm = $node_fa fA to the figure of its instance. A second pass of operating\
+        points at rshunt = $probe_rshunt ohm measures that share, which grows as 1/R. <cell>_shunt_fa is the largest\
+        change of a figure of the cell or its peer between the two passes, divided by $steps. zr_base_fa and\
+        zr_tap_1_fa are magnitudes and include the share (the tap's figure is its VPWR node's shunt alone)."]
+    lappend lines "*"
+    lappend lines {*}[leakage::comment "The supply currents carry round-off of up to about 0.2 fA. In state 0 at\
+        tt_025C_1v80, zr_inv_2 read 7.407 fA in this deck (signoff sim) and 7.405 fA in the deck for zr_inv_2 alone,\
+        while its off devices simulated alone sum to 7.239 fA and zr_inv_2_balance_fa read 0.17 fA\
+        (tests/test_leakage_bench.tcl). <cell>_balance_fa is the largest difference, over the instances of the cell and its peer, between what VPWR\
+        and VPB deliver and what VGND and VNB return, less the shunts' share. A figure or margin no larger than it is\
+        decided by round-off."]
+    lappend lines "*"
+    lappend lines {*}[leakage::comment "Each instance is solved alone. The control section sets every VPWR and VPB\
+        source to 0 V, and then raises one instance's to VDD at a time for its own operating point, while the others\
+        hold every node at 0 V and draw nothing. With every instance at VDD at once, gmin and source stepping both\
+        failed at ff_n40C_1v95 in signoff sim, while each instance alone converges."]
+    lappend lines "*"
+    lappend lines {*}[leakage::comment "abstol is $abstol A. A run of this deck at ff_n40C_1v95 printed the same six\
+        digits in every figure with 1e-19, 1e-20 and 1e-21 A, but at 1e-20 A one operating point of the second pass\
+        did not converge. optran\
+        1 1 1 0 0 0 turns off ngspice's transient fallback, so an operating point that does not converge is an error\
+        and not a set of figures from a short transient."]
+    return $lines
+}
+
+proc leakage::deck {cells} {
+    variable rshunt
+    variable probe_rshunt
+    variable abstol
+    set plan [leakage::plan $cells]
+    set lines [leakage::header]
+
+    lappend lines "" "* input levels" "vin_low in_low 0 0" "vin_high in_high 0 {vdd}"
+    dict for {cell entry} $plan {
+        lappend lines ""
+        if {[dict get $entry kind] eq "plain"} {
+            lappend lines "* $cell, every port at its rail"
+        } else {
+            lappend lines "* $cell beside [dict get $entry peer], in each input state"
+        }
+        foreach instance [dict get $entry instances] {
+            lappend lines {*}[leakage::instance_lines $instance]
+        }
+    }
+
+    lappend lines "" ".control" "optran 1 1 1 0 0 0" "option rshunt=$rshunt abstol=$abstol" "" "* every VPWR and VPB at 0 V"
+    dict for {cell entry} $plan {
+        foreach instance [dict get $entry instances] {
+            foreach source [leakage::high_sources $instance] {
+                lappend lines "alter $source dc = 0"
+            }
+        }
+    }
+    lappend lines "op" "set supply = \"\$&in_high\"" "setplot new" "set figures = \$curplot"
+
+    lappend lines "" "* each instance alone"
+    dict for {cell entry} $plan {
+        foreach instance [dict get $entry instances] {
+            set tag [dict get $instance tag]
+            set assignments [list "${tag}_fa = {\$solved}.current"]
+            if {[dict get $entry kind] eq "logic"} {
+                lappend assignments "${tag}_return = {\$solved}.returned"
+            }
+            lappend lines {*}[leakage::solve_lines $instance [dict get $entry kind] $assignments]
+        }
+    }
+    lappend lines "" "* figures, ratios and margins"
+    dict for {cell entry} $plan {
+        lappend lines {*}[leakage::report_lines $cell $entry]
+    }
+
+    set steps [format %g [expr {$rshunt / $probe_rshunt - 1}]]
+    lappend lines "" "* the shunts' share" "option rshunt=$probe_rshunt"
+    dict for {cell entry} $plan {
+        foreach instance [dict get $entry instances] {
+            set tag [dict get $instance tag]
+            set assignments [list "${tag}_share = ({\$solved}.current - ${tag}_fa) / $steps"]
+            if {[dict get $entry kind] eq "logic"} {
+                lappend assignments "${tag}_balance = ${tag}_fa - ${tag}_return - ${tag}_share"
+            }
+            lappend lines {*}[leakage::solve_lines $instance [dict get $entry kind] $assignments]
+        }
+    }
+    dict for {cell entry} $plan {
+        lappend lines {*}[leakage::largest_lines $entry share ${cell}_shunt_fa]
+        if {[dict get $entry kind] eq "logic"} {
+            lappend lines {*}[leakage::largest_lines $entry balance ${cell}_balance_fa]
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# the names that the deck always prints (ratios are printed only where the peer's current allows)
+proc leakage::figures {cells} {
+    set names {}
+    dict for {cell entry} [leakage::plan $cells] {
+        foreach instance [dict get $entry instances] {
+            lappend names [dict get $instance tag]_fa
+        }
+        if {[dict get $entry kind] eq "logic"} {
+            lappend names ${cell}_margin_fa ${cell}_margin_state ${cell}_shunt_fa ${cell}_balance_fa
+        } else {
+            lappend names ${cell}_shunt_fa
+        }
+    }
+    return $names
+}
+
+proc leakage::cells {} {
+    variable plain
+    return [concat $plain [cells::names]]
+}
+
+proc leakage::read_deck {} {
+    variable root
+    variable deck_path
+    set path [file join $root $deck_path]
+    if {![file readable $path]} {
+        error "$deck_path is not there"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# command line
+
+proc leakage::main {arguments} {
+    variable root
+    variable deck_path
+    set mode [lindex $arguments 0]
+    if {[llength $arguments] > 1} {
+        error "usage: tclsh benches/leakage.tcl ?write|check?"
+    }
+    switch -- $mode {
+        "" - write {
+            set text [leakage::deck [leakage::cells]]
+            set handle [open [file join $root $deck_path] w]
+            puts -nonewline $handle $text
+            close $handle
+            puts "wrote $deck_path"
+            return 0
+        }
+        check {
+            if {[leakage::read_deck] ne [leakage::deck [leakage::cells]]} {
+                puts "$deck_path differs from the deck that benches/leakage.tcl writes (tclsh benches/leakage.tcl)"
+                return 1
+            }
+            puts "$deck_path is the deck that benches/leakage.tcl writes"
+            return 0
+        }
+        default {
+            error "usage: tclsh benches/leakage.tcl ?write|check?"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {leakage::main $argv} status]} {
+        puts stderr "leakage: $status"
+        exit 2
+    }
+    exit $status
+}

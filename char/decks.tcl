@@ -1,0 +1,212 @@
+# characterisation decks: one static deck a cell and corner, one arc deck a pin and side state
+
+namespace eval decks {
+    # input slews (20% to 80%, ns), the kit's own seven
+    variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.6507 1.5}
+    variable smallest_load 0.0005
+    variable points 7
+
+    # the typical point of every table, counted from 0: the datasheet's and the pin capacitance's
+    variable typical {3 3}
+
+    # thresholds, as shares of the supply
+    variable delay_share 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+
+    # First edge at start_ns. Each edge is followed by its ramp and a settling time of
+    # (settle_base_ns + settle_full_ns * load / max_load) * slowness of the corner, and the output must
+    # then lie within settled_share of its rail.
+    variable start_ns 0.05
+    variable settle_base_ns 1.0
+    variable settle_full_ns 6.0
+    variable slowness {tt 1.0 ss 2.5 ff 0.8}
+    variable settled_share 0.01
+
+    # the run goes on past the last window, so that a measurement at its end lies inside the run
+    variable tail_ns 0.01
+
+    # Time step: at most a tenth of the input's ramp, between these bounds (ps). With a largest step of exactly
+    # 1 ps, ngspice 45 stopped some runs with 'timestep too small' at a corner of the input's ramp, and 1.2 ps
+    # did not.
+    variable step_least_ps 1.2
+    variable step_most_ps 5
+}
+
+# seven loads in pF, geometric from the smallest to max_load
+proc decks::loads {max_load} {
+    variable smallest_load
+    variable points
+    if {![string is double -strict $max_load] || $max_load <= $smallest_load} {
+        error "a largest load of '$max_load' pF is not above the smallest, $smallest_load pF"
+    }
+    set loads {}
+    for {set index 0} {$index < $points} {incr index} {
+        set load [expr {$smallest_load * pow($max_load / $smallest_load, double($index) / ($points - 1))}]
+        lappend loads [format %.6g $load]
+    }
+    return $loads
+}
+
+proc decks::corner {name} {
+    if {![dict exists $zr::corners $name]} {
+        error "$name is no corner of the template (its corners: [join [dict keys $zr::corners] {, }])"
+    }
+    return [dict get $zr::corners $name]
+}
+
+# the deck's head: models, gmin, temperature, netlist and supplies
+proc decks::head {title corner netlist} {
+    set values [decks::corner $corner]
+    set vdd [dict get $values vdd]
+    set lines [list "* $title" \
+        ".lib \"[ngspice::lib_path]\" [dict get $values process]" \
+        ".option gmin=$zr::gmin" \
+        ".temp [dict get $values temp]" \
+        ".include \"[file normalize $netlist]\"" \
+        "" \
+        "vpwr vpwr 0 $vdd" \
+        "vpb vpb 0 $vdd" \
+        "vgnd vgnd 0 0" \
+        "vnb vnb 0 0"]
+    return $lines
+}
+
+# an instance line, every port on the node of its own lower-case name
+proc decks::instance {name cell ports} {
+    return "$name [string tolower [join $ports]] $cell"
+}
+
+# The static deck: the supply current in every input state, one operating point a state. Prints
+# s<index>_ivpwr and s<index>_ivpb, the current into each source (negative when it delivers).
+proc decks::static {cell corner netlist ports inputs} {
+    set vdd [dict get [decks::corner $corner] vdd]
+    set lines [decks::head "$cell at $corner: supply current in every input state" $corner $netlist]
+    foreach input $inputs {
+        lappend lines "v[string tolower $input] [string tolower $input] 0 0"
+    }
+    # abstol far below the currents read, which are fA
+    lappend lines [decks::instance x1 $cell $ports] "" ".control" "option abstol=1e-20"
+    set expected {}
+    set index 0
+    foreach state [cells::states $inputs] {
+        dict for {pin value} $state {
+            lappend lines "alter v[string tolower $pin] dc = [expr {$value ? $vdd : 0}]"
+        }
+        lappend lines "op" \
+            "echo \"s${index}_ivpwr = \$&i(vpwr)\" >> values.txt" \
+            "echo \"s${index}_ivpb = \$&i(vpb)\" >> values.txt" \
+            "destroy all"
+        lappend expected s${index}_ivpwr s${index}_ivpb
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [list [join $lines \n]\n $expected]
+}
+
+# the times of one table point: {ramp first second stop step}, the step in ps and the rest in ns
+proc decks::timing {slew load max_load corner} {
+    variable start_ns
+    variable settle_base_ns
+    variable settle_full_ns
+    variable slowness
+    variable slew_low
+    variable slew_high
+    variable step_least_ps
+    variable step_most_ps
+    set process [dict get [decks::corner $corner] process]
+    if {![dict exists $slowness $process]} {
+        error "no settling time is set for process $process"
+    }
+    set ramp [expr {$slew / ($slew_high - $slew_low)}]
+    set settle [expr {($settle_base_ns + $settle_full_ns * $load / $max_load) * [dict get $slowness $process]}]
+    set first $start_ns
+    set second [expr {$first + $ramp + $settle}]
+    set stop [expr {$second + $ramp + $settle}]
+    set step [expr {min($step_most_ps, max($step_least_ps, 1000.0 * $ramp / 10.0))}]
+    return [list $ramp $first $second $stop $step]
+}
+
+# The arc deck of one input pin and one side state: for every slew and load, the input rises at first and
+# falls at second. Per point p<i>_<j> (i the slew, j the load) and edge e1 (input rising) or e2 (falling) it
+# prints the delay from the input's 50% to the output's, the output's 20% to 80% transition, the charge into
+# VPWR and VPB and into the input pin over the edge's window, and the output at the window's end.
+proc decks::arc {cell corner netlist ports pin side output sense max_load} {
+    variable slews
+    variable delay_share
+    variable slew_low
+    variable slew_high
+    variable tail_ns
+    set vdd [dict get [decks::corner $corner] vdd]
+    set loads [decks::loads $max_load]
+    set node [string tolower $pin]
+    set out [string tolower $output]
+    set lines [decks::head "$cell at $corner: $pin to $output with [decks::side_text $side]" $corner $netlist]
+    dict for {other value} $side {
+        lappend lines "v[string tolower $other] [string tolower $other] 0 [expr {$value ? $vdd : 0}]"
+    }
+    lappend lines "vin $node 0 pwl(0 0 1 $vdd)" "cload $out 0 1f" [decks::instance x1 $cell $ports] "" ".control"
+
+    set mid [expr {$delay_share * $vdd}]
+    set low [expr {$slew_low * $vdd}]
+    set high [expr {$slew_high * $vdd}]
+    # the output's edge for the input's rise and fall
+    if {$sense eq "positive"} {
+        set edges {e1 rise e2 fall}
+    } elseif {$sense eq "negative"} {
+        set edges {e1 fall e2 rise}
+    } else {
+        error "$cell: $pin to $output is $sense, and only unate arcs are characterised"
+    }
+    set input_edges {e1 rise e2 fall}
+
+    set expected {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set slew [lindex $slews $i]
+            set load [lindex $loads $j]
+            lassign [decks::timing $slew $load $max_load $corner] ramp first second stop step
+            set point p${i}_$j
+            lappend lines \
+                "alter cload = [format %.6g [expr {$load * 1e-12}]]" \
+                "alter @vin\[pwl\] = \[ 0 0 [decks::ns $first] 0 [decks::ns [expr {$first + $ramp}]] $vdd [decks::ns $second] $vdd [decks::ns [expr {$second + $ramp}]] 0 \]" \
+                "tran [format %.3gp [expr {2 * $step}]] [decks::ns [expr {$stop + $tail_ns}]] 0 [format %.3gp $step]"
+            foreach {edge input_sense} $input_edges {
+                set output_sense [dict get $edges $edge]
+                set from [expr {$edge eq "e1" ? $first : $second}]
+                set to [expr {$edge eq "e1" ? $second : $stop}]
+                set name ${point}_$edge
+                set window "td=[decks::ns $from]"
+                lappend lines \
+                    "meas tran ${name}_delay trig v($node) val=$mid $input_sense=1 $window targ v($out) val=$mid $output_sense=1 $window" \
+                    "meas tran ${name}_slew trig v($out) val=[expr {$output_sense eq "rise" ? $low : $high}] $output_sense=1 $window targ v($out) val=[expr {$output_sense eq "rise" ? $high : $low}] $output_sense=1 $window" \
+                    "meas tran ${name}_qvpwr integ i(vpwr) from=[decks::ns $from] to=[decks::ns $to]" \
+                    "meas tran ${name}_qvpb integ i(vpb) from=[decks::ns $from] to=[decks::ns $to]" \
+                    "meas tran ${name}_qin integ i(vin) from=[decks::ns $from] to=[decks::ns $to]" \
+                    "meas tran ${name}_end find v($out) at=[decks::ns $to]"
+                foreach figure {delay slew qvpwr qvpb qin end} {
+                    lappend lines "echo \"${name}_$figure = \$&${name}_$figure\" >> values.txt"
+                    lappend expected ${name}_$figure
+                }
+            }
+            lappend lines "destroy all"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [list [join $lines \n]\n $expected]
+}
+
+proc decks::ns {value} {
+    return [format %.6gn $value]
+}
+
+proc decks::side_text {side} {
+    if {[dict size $side] == 0} {
+        return "no side input"
+    }
+    set terms {}
+    dict for {pin value} $side {
+        lappend terms "$pin=$value"
+    }
+    return [join $terms {, }]
+}

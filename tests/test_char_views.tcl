@@ -1,0 +1,401 @@
+# views made from Liberty: the reader, the Verilog models (in Icarus) and the datasheets
+source char/liberty_read.tcl
+source char/verilog.tcl
+source char/datasheet.tcl
+
+set views_cases tests/cases/char_views
+set views_typical tt_025C_1v80
+
+# a fresh run folder for one case
+proc views_folder {name} {
+    set folder [file join build tests char_views $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc views_write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc views_read {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# A log folder as the leakage bench leaves it, <corner>/run.log, in a fresh run folder: each corner's log is
+# tests/cases/char_views/leakage/<prefix><corner>.txt (the repository ignores *.log files).
+proc views_logs {name corners {prefix ""}} {
+    set folder [views_folder $name]
+    foreach corner $corners {
+        file mkdir [file join $folder $corner]
+        file copy [file join $::views_cases leakage $prefix$corner.txt] [file join $folder $corner run.log]
+    }
+    return $folder
+}
+
+proc views_timing {cell pin} {
+    set library [liberty_read::read [file join $::views_cases lib $::views_typical $cell.lib]]
+    set output [liberty_read::group [liberty_read::group $library cell $cell] pin Y]
+    foreach timing [liberty_read::groups $output timing] {
+        if {[liberty_read::simple $timing related_pin] eq $pin} {
+            return $timing
+        }
+    }
+    error "no arc from $pin"
+}
+
+# the page must hold this line exactly
+proc expect_row {page row} {
+    if {[lsearch -exact [split $page \n] $row] < 0} {
+        error "no line '$row' in the page:\n$page"
+    }
+}
+
+# reader
+
+case char_views/reader_nested_groups {
+    set library [liberty_read::read [file join $views_cases lib $views_typical zr_nand2_1.lib]]
+    expect {[dict get $library type] eq "library" && [dict get $library names] eq "test_tt_025C_1v80"} "[dict get $library type] [dict get $library names]"
+    set cell [liberty_read::group $library cell zr_nand2_1]
+    expect {[liberty_read::simple $cell area] eq "7.6636"}
+    expect {[liberty_read::complex $library capacitive_load_unit] eq {1 pf}}
+    set timing [views_timing zr_nand2_1 B]
+    lassign [liberty_read::table [liberty_read::group $timing cell_fall delay_5x5]] slews loads rows
+    expect {$slews eq {0.01 0.02 0.05 0.1 0.2} && $loads eq {0.001 0.002 0.004 0.008 0.016}} "$slews / $loads"
+    # B's cell_fall has the base 0.6
+    expect {[lindex $rows 3 3] eq "0.633" && [lindex $rows 4 0] eq "0.64"} "$rows"
+}
+
+case char_views/reader_continued_values {
+    lassign [liberty_read::table [liberty_read::group [views_timing zr_nand2_1 A] cell_rise delay_5x5]] slews loads rows
+    expect {[llength $rows] == 5} "[llength $rows] rows"
+    foreach row $rows {
+        expect {[llength $row] == 5} "row $row"
+    }
+    expect {[lindex $rows 4] eq {0.14 0.141 0.142 0.143 0.144}} [lindex $rows 4]
+
+    # a continued string, and arguments split only outside quotes
+    set items [liberty_read::parse "library (x) \{\n  note : \"a, \\\n b\";\n  values(\"1, 2\", \\\n    \"3, 4\") ;\n  pair (\"x, y\", z)\n\}\n" text]
+    set library [lindex $items 0 2]
+    expect {[liberty_read::simple $library note] eq "a,  b"} "note '[liberty_read::simple $library note]'"
+    expect {[liberty_read::complex $library values] eq {{1, 2} {3, 4}}} [liberty_read::complex $library values]
+    expect {[liberty_read::complex $library pair] eq {{x, y} z}} [liberty_read::complex $library pair]
+}
+
+case char_views/reader_comment {
+    set library [liberty_read::read [file join $views_cases lib $views_typical zr_nand2_1.lib]]
+    set cell [liberty_read::group $library cell zr_nand2_1]
+    # area, two pg_pins and three pins: the comment is no item
+    expect {[llength [dict get $cell items]] == 6} "[llength [dict get $cell items]] items"
+    # the two-line comment stands on lines 26 and 27
+    expect {[dict get [liberty_read::group $cell pin A] line] == 28} "pin A on line [dict get [liberty_read::group $cell pin A] line]"
+    expect {[dict get [liberty_read::group $cell pin B] line] == 32} "pin B on line [dict get [liberty_read::group $cell pin B] line]"
+}
+
+case char_views/reader_garbled_line {
+    expect_error "*garbled.lib:5: an unparsed statement: area = 7.6636;" { liberty_read::read [file join $views_cases garbled.lib] }
+}
+
+case char_views/reader_unclosed_group {
+    expect_error "*unclosed.lib:2: the group library (unclosed) opened here is not closed at the end of the file" {
+        liberty_read::read [file join $views_cases unclosed.lib]
+    }
+}
+
+# the whole sky130_fd_sc_hd library at tt, whose area of the peers the datasheets take
+case char_views/reader_kit_library {
+    set path [datasheet::kit_lib $views_typical]
+    set library [liberty_read::read $path]
+    set count [regexp -all -line {^\s*cell\s*\(} [views_read $path]]
+    expect {[llength [liberty_read::groups $library cell]] == $count} "[llength [liberty_read::groups $library cell]] cells read, $count in the file"
+    expect {[liberty_read::simple [liberty_read::group $library cell sky130_fd_sc_hd__inv_2] area] == 3.7536}
+}
+
+# Verilog models
+
+# The input states a bench steps through: every state once in Gray-code order, then for each input and each
+# state of the others in which it switches an output, that state with the input low, high and low again.
+proc icarus_states {inputs outputs} {
+    set count [llength $inputs]
+    set states {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set gray [expr {$code ^ ($code >> 1)}]
+        set state [dict create]
+        set index 0
+        foreach input $inputs {
+            dict set state $input [expr {($gray >> ($count - 1 - $index)) & 1}]
+            incr index
+        }
+        lappend states $state
+    }
+    foreach pin $inputs {
+        foreach state [cells::states $inputs] {
+            if {[dict get $state $pin]} {
+                continue
+            }
+            set high [dict replace $state $pin 1]
+            set switches 0
+            dict for {output function} $outputs {
+                if {[cells::evaluate $function $state] != [cells::evaluate $function $high]} {
+                    set switches 1
+                }
+            }
+            if {$switches} {
+                lappend states $state $high $state
+            }
+        }
+    }
+    return $states
+}
+
+# A self-checking Icarus bench for a model. At every step it checks each output against the Liberty function,
+# and where one input changed, that a steady output did not move and that a switching one moved after the
+# specify delay of its arc and edge, rounded to the 1 ps precision.
+proc icarus_bench {model} {
+    set cell [dict get $model cell]
+    set inputs [dict get $model inputs]
+    set outputs [dict get $model outputs]
+    set lines [list "`timescale 1ns / 1ps" "module bench;"]
+    if {[llength $inputs]} {
+        lappend lines "    reg [join $inputs {, }];"
+    }
+    lappend lines "    wire [join [dict keys $outputs] {, }];" "    real changed;" "    integer checks = 0;" "    integer errors = 0;"
+    set connections [lmap pin [concat $inputs [dict keys $outputs]] {string cat ".$pin" "($pin)"}]
+    lappend lines "    $cell dut ([join $connections {, }]);"
+    dict for {output function} $outputs {
+        lappend lines "    real moved_$output = -1.0;" "    always @($output) moved_$output = \$realtime;"
+    }
+    lappend lines "    initial begin"
+
+    set previous ""
+    foreach state [icarus_states $inputs $outputs] {
+        set name [cells::state_name $state]
+        set switched {}
+        dict for {pin value} $state {
+            if {$previous eq "" || [dict get $previous $pin] != $value} {
+                lappend switched $pin
+            }
+        }
+        if {$previous ne "" && [llength $switched] == 0} {
+            continue
+        }
+        lappend lines "        changed = \$realtime;"
+        foreach pin $switched {
+            lappend lines "        $pin = [dict get $state $pin];"
+        }
+        lappend lines "        #5;"
+        dict for {output function} $outputs {
+            set value [cells::evaluate $function $state]
+            lappend lines "        checks = checks + 1;" \
+                "        if ($output !== 1'b$value) begin errors = errors + 1; \$display(\"FAIL state $name: $output is %b, not $value\", $output); end"
+            if {$previous eq "" || [llength $switched] != 1} {
+                continue
+            }
+            if {[cells::evaluate $function $previous] == $value} {
+                lappend lines "        checks = checks + 1;" \
+                    "        if (moved_$output > changed) begin errors = errors + 1; \$display(\"FAIL state $name: $output moved though its value stays\"); end"
+                continue
+            }
+            set found ""
+            foreach arc [dict get $model arcs] {
+                if {[dict get $arc pin] eq $switched && [dict get $arc output] eq $output} {
+                    set found $arc
+                }
+            }
+            if {$found eq ""} {
+                error "$cell: no arc from $switched to $output, which switches"
+            }
+            set delay [dict get $found [expr {$value ? "rise" : "fall"}]]
+            set ps [expr {round($delay * 1000.0)}]
+            lappend lines "        checks = checks + 1;" \
+                "        if (\$rtoi((moved_$output - changed) * 1000.0 + 0.5) != $ps) begin errors = errors + 1; \$display(\"FAIL state $name: $output moved %0.4f ns after $switched, not $delay\", moved_$output - changed); end"
+        }
+        set previous $state
+    }
+    lappend lines "        \$display(\"bench: %0d checks, %0d errors\", checks, errors);" "        \$finish;" "    end" "endmodule"
+    return [join $lines \n]\n
+}
+
+# Writes a cell's model and bench in folder, compiles them with -gspecify (and with USE_POWER_PINS when
+# power is set) and runs them. Returns the number of checks; any failed check is an error.
+proc icarus_run {folder cell liberty power} {
+    set model [verilog::read_cell $cell $liberty]
+    views_write [file join $folder $cell.v] [verilog::module $cell $liberty]
+    views_write [file join $folder bench_$cell.v] [icarus_bench $model]
+    set defines [expr {$power ? "-DUSE_POWER_PINS" : ""}]
+    set binary [file join $folder $cell[expr {$power ? "_power" : ""}].vvp]
+    if {[catch {exec iverilog -gspecify {*}$defines -o $binary [file join $folder bench_$cell.v] [file join $folder $cell.v] 2>@1} output]} {
+        error "iverilog failed on $cell: $output"
+    }
+    if {[string trim $output] ne ""} {
+        error "iverilog warned on $cell: $output"
+    }
+    if {[catch {exec vvp -n $binary 2>@1} output]} {
+        error "vvp failed on $cell: $output"
+    }
+    if {![regexp {bench: (\d+) checks, (\d+) errors} $output -> checks errors]} {
+        error "the bench of $cell printed no verdict: $output"
+    }
+    if {$errors != 0 || [regexp {FAIL} $output]} {
+        error "the bench of $cell failed: $output"
+    }
+    return $checks
+}
+
+proc specify_delays {text pin output} {
+    if {![regexp -line "^\\s*\\($pin => $output\\) = \\((\\S+), (\\S+)\\);\$" $text -> rise fall]} {
+        error "no path from $pin to $output in:\n$text"
+    }
+    return [list $rise $fall]
+}
+
+# Each table's value at (3, 3) is its base plus 0.033: the bases are 0.1 (cell_rise) and 0.2 (cell_fall) for A
+# and 0.5 and 0.6 for B. (3, 4) and (4, 3) would give 0.034 and 0.043, and a swapped edge the other base.
+case char_views/verilog_typical_delays {
+    set path [file join $views_cases lib $views_typical zr_nand2_1.lib]
+    set text [verilog::module zr_nand2_1 $path]
+    expect {[lindex [split $text \n] 0] eq "// generated by char/verilog.tcl from $path"} [lindex [split $text \n] 0]
+    expect {[specify_delays $text A Y] eq {0.133 0.233}} [specify_delays $text A Y]
+    expect {[specify_delays $text B Y] eq {0.533 0.633}} [specify_delays $text B Y]
+    expect {[regexp -line {^\s*// cell_rise and cell_fall in ns at index \(3, 3\) of the tables, counted from 0: input slew 0.1 ns, load 0.008 pF$} $text]} $text
+    expect {[regexp -line {^\s*assign Y = !\(A & B\);$} $text]} $text
+    expect {$decks::typical eq {3 3}} "the typical point is $decks::typical; the expected values above are for (3, 3)"
+}
+
+case char_views/verilog_missing_liberty {
+    expect_error "zr_nand2_1: its Liberty build/tests/char_views/nothing/zr_nand2_1.lib is not there (tclsh char/char.tcl writes it)" {
+        verilog::module zr_nand2_1 build/tests/char_views/nothing/zr_nand2_1.lib
+    }
+}
+
+case char_views/verilog_tie_no_specify {
+    set text [verilog::module zr_tiehi_1 [file join $views_cases lib $views_typical zr_tiehi_1.lib]]
+    expect {![regexp {specify} $text]} $text
+    expect {[regexp -line {^\s*assign HI = 1'b1;$} $text]} $text
+}
+
+case char_views/verilog_icarus_test_tables {
+    set folder [views_folder icarus_test_tables]
+    set checks [icarus_run $folder zr_nand2_1 [file join $views_cases lib $views_typical zr_nand2_1.lib] 0]
+    # 00 01 11 10 in Gray code, then 01 11 01 for A and 10 11 10 for B: the first state and the two states
+    # reached by changing both inputs check their value alone, and the seven steps of one input also check an
+    # edge or a steady output
+    expect {$checks == 17} "$checks checks"
+}
+
+# the models of every characterised cell, from the built Liberty, with and without USE_POWER_PINS
+case char_views/verilog_icarus_built {
+    set folder [views_folder icarus_built]
+    foreach cell [cells::names] {
+        foreach power {0 1} {
+            set checks [icarus_run $folder $cell [file join build lib $views_typical $cell.lib] $power]
+            expect {$checks >= 1} "$cell: $checks checks"
+        }
+    }
+}
+
+# datasheets
+
+proc views_page {cell corners logs} {
+    return [datasheet::page [datasheet::figures $cell $corners [file join $::views_cases lib] $logs [file join $::views_cases kit.lib]]]
+}
+
+# The figures below are the inputs' own: the logs give ours, the peer's and the ratio per state (ours never equal
+# to the peer's), and the margin state as an index. 7.6636 / 3.7536 = 2.0417. The test tables' value at (3, 3)
+# is the table's base plus 0.033 ns, the bases rising by 0.1 from A's cell_rise, and 1 or 2 more at ss or ff.
+case char_views/datasheet_test_figures {
+    set logs [views_logs test_figures [datasheet::corners]]
+    set page [views_page zr_nand2_1 [datasheet::corners] $logs]
+    expect {[string match "<!-- generated by char/datasheet.tcl from * and the leakage bench's run in $logs *-->" [lindex [split $page \n] 0]]} [lindex [split $page \n] 0]
+    expect_row $page "| A | input | 1.100 | 2.100 | 3.100 |"
+    expect_row $page "| 7.6636 | 3.7536 | 2.042 |"
+    expect_row $page "| Corner | A | B | zr_nand2_1 (fA) | sky130_fd_sc_hd__nand2_1 (fA) | Ratio |"
+    expect_row $page "| tt_025C_1v80 | 0 | 1 | 11 | 30 | 0.367 |"
+    expect_row $page "| ss_100C_1v60 | 1 | 0 | 125 | 150 | 0.833 |"
+    expect_row $page "| ff_n40C_1v95 | 0 | 0 | 0.2 | 0.5 | not printed |"
+    expect_row $page "| ss_100C_1v60 | 25 | 1 0 |"
+    expect_row $page "| ff_n40C_1v95 | 0.3 | 0 0 |"
+    expect_row $page "| A to Y | negative unate | tt_025C_1v80 | 133.0 | 233.0 | 333.0 | 433.0 |"
+    expect_row $page "| B to Y | negative unate | ss_100C_1v60 | 1533.0 | 1633.0 | 1733.0 | 1833.0 |"
+    expect_row $page "| B to Y | negative unate | ff_n40C_1v95 | 2533.0 | 2633.0 | 2733.0 | 2833.0 |"
+}
+
+case char_views/datasheet_tie {
+    set page [views_page zr_tiehi_1 [list $views_typical] [views_logs tie [list $views_typical]]]
+    expect_row $page "| Corner | zr_tiehi_1 (fA) | sky130_fd_sc_hd__conb_1 (fA) | Ratio |"
+    expect_row $page "| tt_025C_1v80 | 0.5 | 0.25 | not printed |"
+    expect {![regexp {## Timing} $page]} $page
+}
+
+case char_views/datasheet_missing_log {
+    set folder [views_logs missing_log [list $views_typical]]
+    expect_error "zr_nand2_1 at ss_100C_1v60: the leakage bench's log $folder/ss_100C_1v60/run.log is not there*" {
+        views_page zr_nand2_1 [list $views_typical ss_100C_1v60] $folder
+    }
+}
+
+case char_views/datasheet_garbled_figure {
+    set folder [views_logs garbled_figure [list $views_typical] garbled_]
+    expect_error "zr_nand2_1 at tt_025C_1v80: zr_nand2_1_01_fa is '1.1.0' in $folder/tt_025C_1v80/run.log, which is not a number" {
+        views_page zr_nand2_1 [list $views_typical] $folder
+    }
+}
+
+case char_views/datasheet_missing_figure {
+    set folder [views_logs missing_figure [list $views_typical]]
+    set text [views_read [file join $folder $views_typical run.log]]
+    views_write [file join $folder $views_typical run.log] [regsub -line {^zr_nand2_1_peer_10_fa = .*$} $text ""]
+    expect_error "zr_nand2_1 at tt_025C_1v80: $folder/tt_025C_1v80/run.log has no figure zr_nand2_1_peer_10_fa" {
+        views_page zr_nand2_1 [list $views_typical] $folder
+    }
+}
+
+case char_views/datasheet_ngspice_error {
+    set folder [views_logs ngspice_error [list $views_typical]]
+    set text [views_read [file join $folder $views_typical run.log]]
+    views_write [file join $folder $views_typical run.log] "Error: The operating point could not be simulated successfully.\n$text"
+    expect_error "zr_nand2_1 at tt_025C_1v80: $folder/tt_025C_1v80/run.log holds an ngspice error (Error: The operating point*" {
+        views_page zr_nand2_1 [list $views_typical] $folder
+    }
+}
+
+case char_views/datasheet_nokit {
+    set logs [views_logs nokit [list $views_typical]]
+    expect_error "nokit is no corner of the template*" {
+        views_page zr_nand2_1 [list $views_typical nokit] $logs
+    }
+    set path [string map [list /$zr::kit/ /nokit/] [datasheet::kit_lib $views_typical]]
+    expect_error "the kit's Liberty */nokit/* is not there, so the area of sky130_fd_sc_hd__nand2_1 is unknown" {
+        datasheet::figures zr_nand2_1 [list $views_typical] [file join $views_cases lib] $logs $path
+    }
+}
+
+# The characteriser's static deck and the leakage bench measure the same supply current (VPWR plus VPB) of the
+# same extracted netlist with the same gmin. The Liberty holds it times VDD in nW; the bench prints it in fA.
+case char_views/leakage_liberty_against_bench {
+    set path [file join build lib $views_typical zr_inv_2.lib]
+    set log [file join build signoff zr.sim.leakage spec leakage $views_typical run.log]
+    set library [liberty_read::read $path]
+    set vdd [liberty_read::number $library nom_voltage]
+    set cell [liberty_read::group $library cell zr_inv_2]
+    set found {}
+    foreach group [liberty_read::groups $cell leakage_power] {
+        if {[liberty_read::simple $group when] eq "!A"} {
+            lappend found [liberty_read::number $group value]
+        }
+    }
+    expect {[llength $found] == 1} "$path has [llength $found] leakage_power groups when !A"
+    set liberty_nw [lindex $found 0]
+    if {![file readable $log]} {
+        error "$log is not there (signoff sim signoff/zr.toml leakage writes it)"
+    }
+    set bench_fa [datasheet::figure [datasheet::read_log $log "zr_inv_2 at $views_typical"] $log "zr_inv_2 at $views_typical" zr_inv_2_0_fa]
+    set bench_nw [expr {$bench_fa * 1e-15 * $vdd * 1e9}]
+    set ratio [expr {$liberty_nw / $bench_nw}]
+    expect {abs($ratio - 1.0) <= 0.02} "zr_inv_2 with A=0 at $views_typical: the Liberty's $liberty_nw nW is [format %.4f $ratio] times the bench's $bench_fa fA times $vdd V ($bench_nw nW), not within 2%"
+}
