@@ -66,7 +66,9 @@ build/bench/stamp: build/extracted/stamp benches/leakage.sp
 # one page a characterised cell, from its Liberty and the leakage bench
 datasheets: build/datasheets/stamp
 
-build/datasheets/stamp: build/lib/stamp build/bench/stamp char/datasheet.tcl char/liberty_read.tcl
+HD_LIBS := $(CORNERS:%=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%.lib)
+
+build/datasheets/stamp: build/lib/stamp build/bench/stamp char/datasheet.tcl char/liberty_read.tcl $(HD_LIBS)
 	tclsh char/datasheet.tcl build/signoff/zr.sim.leakage/spec/leakage
 	touch $@
 

@@ -12,17 +12,44 @@ namespace eval datasheet {
     variable out build/datasheets
     variable lib build/lib
 
-    # peers' areas, by Liberty path
-    variable peer_libraries [dict create]
+    # the folder of the kit's Liberty files, "" for the kit's own
+    variable kit ""
+
+    # the kit's Liberty files read this run, by path
+    variable kit_libraries [dict create]
+
+    # the peer's tables
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# the kit's sky130_fd_sc_hd Liberty of a corner
-proc datasheet::kit_lib {corner} {
+# the folder of the kit's sky130_fd_sc_hd Liberty files
+proc datasheet::kit_folder {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so the sky130_fd_sc_hd Liberty can't be found"
     }
-    return [file join $env(PDK_ROOT) $zr::kit libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
+    return [file join $env(PDK_ROOT) $zr::kit libs.ref sky130_fd_sc_hd lib]
+}
+
+# the kit's sky130_fd_sc_hd Liberty of a corner, in folder or in the kit's own
+proc datasheet::kit_lib {corner {folder ""}} {
+    if {$folder eq ""} {
+        set folder [datasheet::kit_folder]
+    }
+    return [file join $folder sky130_fd_sc_hd__$corner.lib]
+}
+
+# A kit's Liberty, which is read once a run, because the kit's whole library takes seconds. what names the
+# figure that needs it.
+proc datasheet::kit_library {path what} {
+    variable kit_libraries
+    if {![dict exists $kit_libraries $path]} {
+        if {![file readable $path]} {
+            error "the kit's Liberty $path is not there, so $what is unknown"
+        }
+        dict set kit_libraries $path [liberty_read::read $path]
+    }
+    return [dict get $kit_libraries $path]
 }
 
 # a path as the page names it, with the kit's folder as $PDK_ROOT
@@ -162,17 +189,133 @@ proc datasheet::read_liberty {cell corner path} {
         arcs $arcs point [lindex $points 0] thresholds $thresholds]
 }
 
-# the peer's area from the kit's Liberty, which is read once a run
+# the peer's area from the kit's Liberty
 proc datasheet::peer_area {peer path} {
-    variable peer_libraries
-    if {![dict exists $peer_libraries $path]} {
-        if {![file readable $path]} {
-            error "the kit's Liberty $path is not there, so the area of $peer is unknown"
-        }
-        dict set peer_libraries $path [liberty_read::read $path]
+    set library [datasheet::kit_library $path "the area of $peer"]
+    return [liberty_read::number [liberty_read::group $library cell $peer] area]
+}
+
+# Checks that a kit's Liberty is of the corner, in ns and pF, with our thresholds of delay and transition.
+proc datasheet::check_kit {library path corner thresholds} {
+    set time [liberty_read::simple $library time_unit]
+    if {$time ne "1ns"} {
+        error "$path: time_unit is $time, not 1ns"
     }
-    set group [liberty_read::group [dict get $peer_libraries $path] cell $peer]
-    return [liberty_read::number $group area]
+    set load [liberty_read::complex $library capacitive_load_unit]
+    if {[llength $load] != 2 || [lindex $load 0] != 1 || [string tolower [lindex $load 1]] ne "pf"} {
+        error "$path: capacitive_load_unit is ([join $load {, }]), not (1, pf)"
+    }
+    set conditions [liberty_read::simple $library default_operating_conditions]
+    if {$conditions ne $corner} {
+        error "$path: its operating conditions are $conditions, not $corner"
+    }
+    dict for {name ours} $thresholds {
+        set theirs [liberty_read::number $library $name]
+        if {$theirs != $ours} {
+            error "$path: $name is $theirs, and ours is $ours, so the peer's figures would not compare with ours"
+        }
+    }
+}
+
+# a table of the kit as {slews loads rows}, once its template is known to index the input slew and the load
+proc datasheet::kit_table {library group} {
+    set name [lindex [dict get $group names] 0]
+    set template [liberty_read::group $library lu_table_template $name]
+    set first [liberty_read::simple $template variable_1]
+    set second [liberty_read::simple $template variable_2]
+    if {$first ne "input_net_transition" || $second ne "total_output_net_capacitance"} {
+        error "[liberty_read::where $template]: the template $name indexes $first and $second, not input_net_transition and total_output_net_capacitance"
+    }
+    return [liberty_read::table $group]
+}
+
+# Where x lies among the points of an index, as {k t}: the share t of the way from point k to point k + 1. A
+# point outside the index fails with the error code {DATASHEET OUTSIDE}, and the page then says why the
+# figure is missing, because the kit's tables are not extrapolated.
+proc datasheet::bracket {points x what unit where} {
+    set count [llength $points]
+    if {$count < 2} {
+        error "$where: its index of ${what}s has $count point, and two are needed to interpolate"
+    }
+    for {set k 0} {$k < $count - 1} {incr k} {
+        if {[lindex $points $k+1] <= [lindex $points $k]} {
+            error "$where: its index of ${what}s ([join $points {, }]) does not rise"
+        }
+    }
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    if {$x < $first || $x > $last} {
+        return -code error -errorcode {DATASHEET OUTSIDE} \
+            "$where: the $what $x $unit lies outside the table's ${what}s from $first to $last $unit, and the kit's tables are not extrapolated"
+    }
+    for {set k 0} {$k < $count - 2 && $x > [lindex $points $k+1]} {incr k} {}
+    set low [lindex $points $k]
+    return [list $k [expr {($x - $low) / double([lindex $points $k+1] - $low)}]]
+}
+
+# A table's value at a slew and load, bilinear between the four table points around them. At a table point
+# it is that point's value exactly.
+proc datasheet::interpolate {table slew load where} {
+    lassign $table slews loads rows
+    lassign [datasheet::bracket $slews $slew "input slew" ns $where] i t
+    lassign [datasheet::bracket $loads $load load pF $where] j u
+    set next_i [expr {$i + 1}]
+    set next_j [expr {$j + 1}]
+    return [expr {(1.0 - $t) * (1.0 - $u) * [lindex $rows $i $j] + (1.0 - $t) * $u * [lindex $rows $i $next_j] \
+        + $t * (1.0 - $u) * [lindex $rows $next_i $j] + $t * $u * [lindex $rows $next_i $next_j]}]
+}
+
+# The peer's arcs at one corner, from the kit's Liberty at our slew and load: {pin output} to a dict of
+# tables (each table's value in ns, the greatest over the peer's timing groups of the arc, or {} outside the
+# kit's table), reason (why a value is {}, or "") and conditions (each timing group's when, "" for none).
+proc datasheet::peer_arcs {peer corner path keys slew load thresholds} {
+    variable tables
+    set library [datasheet::kit_library $path "the timing of $peer at $corner"]
+    datasheet::check_kit $library $path $corner $thresholds
+    set cell [liberty_read::group $library cell $peer]
+    set shown [datasheet::shown $path]
+    set arcs [dict create]
+    foreach key $keys {
+        lassign $key pin output
+        set timings {}
+        foreach timing [liberty_read::groups [liberty_read::group $cell pin $output] timing] {
+            if {[liberty_read::simple $timing related_pin] eq $pin} {
+                lappend timings $timing
+            }
+        }
+        if {![llength $timings]} {
+            error "$path: $peer has no arc from $pin to $output, so it can't be set beside ours"
+        }
+        set conditions [lmap timing $timings {
+            expr {[liberty_read::count $timing simple when] ? [liberty_read::simple $timing when] : ""}
+        }]
+
+        set values [dict create]
+        set reason ""
+        foreach table $tables {
+            set greatest ""
+            foreach timing $timings {
+                set group [liberty_read::group $timing $table]
+                set where "$shown:[dict get $group line]: $table of $peer from $pin to $output"
+                if {[catch {datasheet::interpolate [datasheet::kit_table $library $group] $slew $load $where} value options]} {
+                    if {[dict get $options -errorcode] ne {DATASHEET OUTSIDE}} {
+                        return -options $options $value
+                    }
+                    if {$reason eq ""} {
+                        set reason $value
+                    }
+                    set greatest {}
+                    break
+                }
+                if {$greatest eq "" || $value > $greatest} {
+                    set greatest $value
+                }
+            }
+            dict set values $table $greatest
+        }
+        dict set arcs $key [dict create tables $values reason $reason conditions $conditions]
+    }
+    return $arcs
 }
 
 # A state's leakage figures from one corner's log: {ours peer ratio reason}, with ratio {} and the bench's
@@ -186,8 +329,9 @@ proc datasheet::state_leakage {log path label cell state} {
 }
 
 # Every figure of one cell's page. corners: the corners in page order; lib: the folder of <corner>/<cell>.lib;
-# logs: the folder of <corner>/run.log; peer_lib: the kit's Liberty that holds the peer's area.
-proc datasheet::figures {cell corners lib logs peer_lib} {
+# logs: the folder of <corner>/run.log; kit: the folder of the kit's Liberty files, "" for the kit's own. The
+# peer's area is taken from the first corner's.
+proc datasheet::figures {cell corners lib logs kit} {
     set peer [cells::get $cell peer]
     set by_corner [dict create]
     set libraries {}
@@ -233,10 +377,29 @@ proc datasheet::figures {cell corners lib logs peer_lib} {
         dict set margins $corner [list [datasheet::figure $log $path $label ${cell}_margin_fa] [lindex $states $index]]
     }
 
-    return [dict create cell $cell peer $peer corners $corners libraries $libraries logs $logs peer_lib $peer_lib \
-        area [dict get $first area] peer_area [datasheet::peer_area $peer $peer_lib] inputs $inputs \
-        outputs [dict get $first outputs] point [dict get $first point] thresholds [dict get $first thresholds] \
-        by_corner $by_corner states $states leakage $leakage margins $margins]
+    # the peer's arcs, where the cell has any
+    set keys [dict keys [dict get $first arcs]]
+    set kit_libraries {}
+    set peer_arcs [dict create]
+    if {[llength $keys]} {
+        lassign [dict get $first point] slew load
+        foreach corner $corners {
+            set path [datasheet::kit_lib $corner $kit]
+            lappend kit_libraries $path
+            dict set peer_arcs $corner [datasheet::peer_arcs $peer $corner $path $keys $slew $load [dict get $first thresholds]]
+        }
+    }
+    set area_lib [datasheet::kit_lib [lindex $corners 0] $kit]
+    set peer_area [datasheet::peer_area $peer $area_lib]
+    if {![llength $kit_libraries]} {
+        lappend kit_libraries $area_lib
+    }
+
+    return [dict create cell $cell peer $peer corners $corners libraries $libraries logs $logs kit $kit \
+        kit_libraries $kit_libraries area [dict get $first area] peer_area $peer_area \
+        inputs $inputs outputs [dict get $first outputs] point [dict get $first point] \
+        thresholds [dict get $first thresholds] by_corner $by_corner states $states leakage $leakage \
+        margins $margins peer_arcs $peer_arcs]
 }
 
 proc datasheet::row {cells} {
@@ -257,6 +420,7 @@ proc datasheet::fa {value} {
 
 # the page of one cell
 proc datasheet::page {figures} {
+    variable tables
     set cell [dict get $figures cell]
     set peer [dict get $figures peer]
     set corners [dict get $figures corners]
@@ -264,7 +428,9 @@ proc datasheet::page {figures} {
     set outputs [dict get $figures outputs]
     set typical [lindex $corners 0]
 
-    set sources "[join [dict get $figures libraries] {, }], the area of $peer in [datasheet::shown [dict get $figures peer_lib]] and the leakage bench's run in [dict get $figures logs] (its <corner>/run.log)"
+    set kit_libraries [lmap path [dict get $figures kit_libraries] {datasheet::shown $path}]
+    set taken [expr {[dict size [dict get $figures peer_arcs]] ? "area and timing" : "area"}]
+    set sources "[join [dict get $figures libraries] {, }], the $taken of $peer in [join $kit_libraries {, }] and the leakage bench's run in [dict get $figures logs] (its <corner>/run.log)"
     set lines [list "<!-- generated by char/datasheet.tcl from $sources -->" "# $cell" ""]
 
     # function
@@ -358,7 +524,10 @@ proc datasheet::page {figures} {
         lappend lines "Every arc is given at the typical point of the tables, index ($i, $j) counted from 0, which stands for an input slew of $slew ns and a load of $load pF.\
             A delay runs from the input's [dict get $thresholds input_threshold_pct_rise]% to the output's [dict get $thresholds output_threshold_pct_rise]%,\
             and a transition from [dict get $thresholds slew_lower_threshold_pct_rise]% to [dict get $thresholds slew_upper_threshold_pct_rise]% of the supply." ""
-        lappend lines [datasheet::row {Arc Sense Corner "Rise delay (ps)" "Fall delay (ps)" "Rise transition (ps)" "Fall transition (ps)"}] [datasheet::rule 7]
+        set figure_heads {"Rise delay (ps)" "Fall delay (ps)" "Rise transition (ps)" "Fall transition (ps)"}
+
+        # ours
+        lappend lines "### $cell" "" [datasheet::row [concat Arc Sense Corner $figure_heads]] [datasheet::rule 7]
         foreach key [dict keys $arcs] {
             lassign $key pin output
             foreach corner $corners {
@@ -368,16 +537,71 @@ proc datasheet::page {figures} {
                     [datasheet::ps [dict get $arc rise_transition]] [datasheet::ps [dict get $arc fall_transition]]]]
             }
         }
+
+        # the peer's
+        set pattern [datasheet::shown [datasheet::kit_lib <corner> [dict get $figures kit]]]
+        lappend lines "" "### $peer" ""
+        lappend lines "The peer's figures are the kit's own characterisation in $pattern, interpolated bilinearly between its table points\
+            to the same input slew and load, while ours come from simulating our extracted netlists, so the two differ in method." ""
+        lappend lines [datasheet::row [concat Arc Corner $figure_heads]] [datasheet::rule 6]
+        set reasons {}
+        set groupings [dict create]
+        foreach key [dict keys $arcs] {
+            lassign $key pin output
+            foreach corner $corners {
+                set arc [dict get $figures peer_arcs $corner $key]
+                set row [list "$pin to $output" $corner]
+                foreach table $tables {
+                    set value [dict get $arc tables $table]
+                    lappend row [expr {$value eq "" ? "outside" : [datasheet::ps $value]}]
+                }
+                lappend lines [datasheet::row $row]
+                if {[dict get $arc reason] ne ""} {
+                    lappend reasons [dict get $arc reason]
+                }
+                set conditions [dict get $arc conditions]
+                if {[llength $conditions] > 1 || [lindex $conditions 0] ne ""} {
+                    dict lappend groupings [list $pin $output [lsort $conditions]] $corner
+                }
+            }
+        }
+        dict for {grouping at} $groupings {
+            lassign $grouping pin output conditions
+            set count [llength $conditions]
+            set kinds [lmap condition $conditions {expr {$condition eq "" ? "unconditional" : "when $condition"}}]
+            set where [expr {[llength $at] == [llength $corners] ? "at every corner" : "at [datasheet::series $at]"}]
+            lappend lines "" "The kit gives the peer's arc from $pin to $output in $count timing group[expr {$count > 1 ? "s" : ""}]\
+                ([datasheet::series $kinds]) $where, and each of its figures above is the greatest over them."
+        }
+        foreach reason [lsort -unique $reasons] {
+            lappend lines "" "Where a figure of the peer reads outside, it is missing for this reason ($reason)."
+        }
     }
     return [join $lines \n]\n
 }
 
+# a list in words: a, b and c
+proc datasheet::series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 # Writes out/<cell>.md for each cell. Returns the paths written.
-proc datasheet::write {cells corners lib logs peer_lib out} {
+proc datasheet::write {cells corners lib logs kit out} {
     file mkdir $out
     set written {}
     foreach cell $cells {
-        set text [datasheet::page [datasheet::figures $cell $corners $lib $logs $peer_lib]]
+        set figures [datasheet::figures $cell $corners $lib $logs $kit]
+        dict for {corner arcs} [dict get $figures peer_arcs] {
+            dict for {key arc} $arcs {
+                if {[dict get $arc reason] ne ""} {
+                    puts stderr "datasheet: $cell: a figure of its peer at $corner is missing, and its page says why ([dict get $arc reason])"
+                }
+            }
+        }
+        set text [datasheet::page $figures]
         set path [file join $out $cell.md]
         set handle [open $path w]
         puts -nonewline $handle $text
@@ -388,7 +612,7 @@ proc datasheet::write {cells corners lib logs peer_lib out} {
 }
 
 proc datasheet::usage {} {
-    return "usage: tclsh char/datasheet.tcl ?-lib FOLDER? ?-peer-lib PATH? ?-out FOLDER? ?-corner NAME ...? LOG_FOLDER ?CELL ...?"
+    return "usage: tclsh char/datasheet.tcl ?-lib FOLDER? ?-kit FOLDER? ?-out FOLDER? ?-corner NAME ...? LOG_FOLDER ?CELL ...?"
 }
 
 # the template's corners with the typical (tt) one first
@@ -408,16 +632,16 @@ proc datasheet::main {arguments} {
     variable root
     variable out
     variable lib
+    variable kit
     cd $root
     set corners {}
-    set peer_lib ""
     set words {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
             -lib { set arguments [lassign $arguments lib] }
             -out { set arguments [lassign $arguments out] }
-            -peer-lib { set arguments [lassign $arguments peer_lib] }
+            -kit { set arguments [lassign $arguments kit] }
             -corner {
                 set arguments [lassign $arguments corner]
                 datasheet::check_corner $corner
@@ -447,10 +671,7 @@ proc datasheet::main {arguments} {
     if {![llength $corners]} {
         set corners [datasheet::corners]
     }
-    if {$peer_lib eq ""} {
-        set peer_lib [datasheet::kit_lib [lindex $corners 0]]
-    }
-    foreach path [datasheet::write $cells $corners $lib $logs $peer_lib $out] {
+    foreach path [datasheet::write $cells $corners $lib $logs $kit $out] {
         puts "wrote $path"
     }
     return 0

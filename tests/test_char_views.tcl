@@ -301,8 +301,34 @@ case char_views/verilog_icarus_built {
 
 # datasheets
 
+set views_kit [file join $views_cases kit]
+
 proc views_page {cell corners logs} {
-    return [datasheet::page [datasheet::figures $cell $corners [file join $::views_cases lib] $logs [file join $::views_cases kit.lib]]]
+    return [datasheet::page [datasheet::figures $cell $corners [file join $::views_cases lib] $logs $::views_kit]]
+}
+
+# a table of the test kit's peer: cell_rise and the like of the arc from pin, in its nth timing group from 0
+proc views_kit_table {corner pin table {nth 0}} {
+    set path [datasheet::kit_lib $corner $::views_kit]
+    set library [liberty_read::read $path]
+    set output [liberty_read::group [liberty_read::group $library cell sky130_fd_sc_hd__nand2_1] pin Y]
+    set timings {}
+    foreach timing [liberty_read::groups $output timing] {
+        if {[liberty_read::simple $timing related_pin] eq $pin} {
+            lappend timings $timing
+        }
+    }
+    return [datasheet::kit_table $library [liberty_read::group [lindex $timings $nth] $table]]
+}
+
+proc views_thresholds {} {
+    return {input_threshold_pct_rise 50 output_threshold_pct_rise 50 slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80}
+}
+
+proc expect_near {value expected what} {
+    if {![string is double -strict $value] || abs($value - $expected) > 1e-12} {
+        error "$what is $value, not $expected"
+    }
 }
 
 # The figures below are the inputs' own: the logs give ours, the peer's and the ratio per state (ours never equal
@@ -323,6 +349,96 @@ case char_views/datasheet_test_figures {
     expect_row $page "| A to Y | negative unate | tt_025C_1v80 | 133.0 | 233.0 | 333.0 | 433.0 |"
     expect_row $page "| B to Y | negative unate | ss_100C_1v60 | 1533.0 | 1633.0 | 1733.0 | 1833.0 |"
     expect_row $page "| B to Y | negative unate | ff_n40C_1v95 | 2533.0 | 2633.0 | 2733.0 | 2833.0 |"
+
+    # the peer's figures from the test kit, 0.11 ns plus each table's constant
+    expect {[string match "* the area and timing of sky130_fd_sc_hd__nand2_1 in $views_kit/sky130_fd_sc_hd__tt_025C_1v80.lib, *" [lindex [split $page \n] 0]]} [lindex [split $page \n] 0]
+    expect_row $page "### sky130_fd_sc_hd__nand2_1"
+    expect_row $page "| Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |"
+    expect_row $page "| A to Y | tt_025C_1v80 | 210.0 | 310.0 | 410.0 | 510.0 |"
+    expect_row $page "| A to Y | ss_100C_1v60 | 1210.0 | 1310.0 | 1410.0 | 1510.0 |"
+    expect_row $page "| B to Y | tt_025C_1v80 | 710.0 | 760.0 | 910.0 | 960.0 |"
+    expect_row $page "| B to Y | ss_100C_1v60 | 1710.0 | 1760.0 | 1910.0 | 1960.0 |"
+    expect {[regexp {while ours come from simulating our extracted netlists, so the two differ in method\.} $page]} $page
+    expect_row $page "The kit gives the peer's arc from B to Y in 2 timing groups (unconditional and when A) at tt_025C_1v80 and ss_100C_1v60, and each of its figures above is the greatest over them."
+    expect {![regexp {arc from A to Y in} $page]} $page
+}
+
+# The test kit's tables at the typical test point (0.1 ns, 0.008 pF) lie t = (0.1 - 0.05) / (0.3 - 0.05) = 0.2 of
+# the way along the slews and u = (0.008 - 0.004) / (0.02 - 0.004) = 0.25 along the loads. The weights of the
+# four points are 0.8 * 0.75 = 0.6, 0.8 * 0.25 = 0.2 (the greater load), 0.2 * 0.75 = 0.15 (the greater slew)
+# and 0.2 * 0.25 = 0.05, so the pattern P gives 0.6 * 0 + 0.2 * 0.1 + 0.15 * 0.4 + 0.05 * 0.6 = 0.11 ns and a
+# table P + c gives 0.11 + c. Swapped indices would give 0.6 * 0 + 0.15 * 0.1 + 0.2 * 0.4 + 0.05 * 0.6 = 0.125.
+case char_views/datasheet_interpolate_between {
+    expect_near [datasheet::interpolate [views_kit_table $views_typical A cell_rise] 0.1 0.008 test] 0.21 "cell_rise"
+    expect_near [datasheet::interpolate [views_kit_table $views_typical A cell_fall] 0.1 0.008 test] 0.31 "cell_fall"
+    set arcs [datasheet::peer_arcs sky130_fd_sc_hd__nand2_1 $views_typical [datasheet::kit_lib $views_typical $views_kit] \
+        {{A Y}} 0.1 0.008 [views_thresholds]]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} expected {0.21 0.31 0.41 0.51} {
+        expect_near [dict get $arcs {A Y} tables $table] $expected "A to Y $table"
+    }
+    expect {[dict get $arcs {A Y} reason] eq "" && [dict get $arcs {A Y} conditions] eq {{}}} $arcs
+}
+
+# on a table point the table's own value, exactly
+case char_views/datasheet_interpolate_on_point {
+    set table [views_kit_table $views_typical A cell_rise]
+    foreach {slew load expected} {0.05 0.004 0.1  0.3 0.02 0.7  0.3 0.004 0.5  0.05 0.02 0.2  1.0 0.1 2} {
+        set value [datasheet::interpolate $table $slew $load test]
+        expect {$value == $expected} "($slew ns, $load pF) gives $value, not $expected"
+    }
+}
+
+# A point outside the table is refused, not extrapolated, and the page says why the peer's figure is missing:
+# B's loads at ff_n40C_1v95 end at 0.006 pF.
+case char_views/datasheet_interpolate_outside {
+    set table [views_kit_table $views_typical A cell_rise]
+    expect_error "test: the load 0.2 pF lies outside the table's loads from 0.004 to 0.1 pF, and the kit's tables are not extrapolated" {
+        datasheet::interpolate $table 0.3 0.2 test
+    }
+    expect {$::errorCode eq {DATASHEET OUTSIDE}} $::errorCode
+    expect_error "test: the input slew 0.01 ns lies outside the table's input slews from 0.05 to 1.0 ns, and the kit's tables are not extrapolated" {
+        datasheet::interpolate $table 0.01 0.008 test
+    }
+
+    set page [views_page zr_nand2_1 [datasheet::corners] [views_logs outside [datasheet::corners]]]
+    expect_row $page "| A to Y | ff_n40C_1v95 | 2210.0 | 2310.0 | 2410.0 | 2510.0 |"
+    expect_row $page "| B to Y | ff_n40C_1v95 | outside | outside | outside | outside |"
+    expect {[regexp -line "^Where a figure of the peer reads outside, it is missing for this reason \\($views_kit/sky130_fd_sc_hd__ff_n40C_1v95.lib:\\d+: cell_rise of sky130_fd_sc_hd__nand2_1 from B to Y: the load 0.008 pF lies outside the table's loads from 0.001 to 0.006 pF, and the kit's tables are not extrapolated\\)\\.\$" $page]} $page
+}
+
+# B's rise figures are the greater in its group when A and its fall figures in its unconditional group, and the
+# groups stand in one order at tt_025C_1v80 and in the other at ss_100C_1v60.
+case char_views/datasheet_peer_slowest {
+    foreach corner {tt_025C_1v80 ss_100C_1v60} offset {0 1} conditions {{A {}} {{} A}} {
+        set arcs [datasheet::peer_arcs sky130_fd_sc_hd__nand2_1 $corner [datasheet::kit_lib $corner $views_kit] \
+            {{B Y}} 0.1 0.008 [views_thresholds]]
+        foreach table {cell_rise cell_fall rise_transition fall_transition} expected {0.71 0.76 0.91 0.96} {
+            expect_near [dict get $arcs {B Y} tables $table] [expr {$expected + $offset}] "B to Y $table at $corner"
+        }
+        expect {[dict get $arcs {B Y} conditions] eq $conditions} "$corner: [dict get $arcs {B Y} conditions]"
+    }
+    # each group alone, to show that the greatest is taken from both
+    expect_near [datasheet::interpolate [views_kit_table $views_typical B cell_rise 1] 0.1 0.008 test] 0.66 "the second group's cell_rise"
+    expect_near [datasheet::interpolate [views_kit_table $views_typical B cell_fall 0] 0.1 0.008 test] 0.61 "the first group's cell_fall"
+}
+
+# each corner's kit Liberty is read once in a run of several pages
+case char_views/datasheet_kit_read_once {
+    set logs [views_logs read_once [datasheet::corners]]
+    set datasheet::kit_libraries [dict create]
+    set ::views_reads {}
+    trace add execution liberty_read::read enter {apply {{command operation} {lappend ::views_reads [lindex $command 1]}}}
+    try {
+        datasheet::write {zr_nand2_1 zr_nand2_1} [datasheet::corners] [file join $views_cases lib] $logs $views_kit \
+            [views_folder read_once_pages]
+    } finally {
+        trace remove execution liberty_read::read enter {apply {{command operation} {lappend ::views_reads [lindex $command 1]}}}
+    }
+    foreach corner [datasheet::corners] {
+        set path [datasheet::kit_lib $corner $views_kit]
+        set count [llength [lsearch -all -exact $::views_reads $path]]
+        expect {$count == 1} "$path read $count times"
+    }
 }
 
 case char_views/datasheet_tie {
@@ -369,9 +485,21 @@ case char_views/datasheet_nokit {
     expect_error "nokit is no corner of the template*" {
         views_page zr_nand2_1 [list $views_typical nokit] $logs
     }
-    set path [string map [list /$zr::kit/ /nokit/] [datasheet::kit_lib $views_typical]]
-    expect_error "the kit's Liberty */nokit/* is not there, so the area of sky130_fd_sc_hd__nand2_1 is unknown" {
-        datasheet::figures zr_nand2_1 [list $views_typical] [file join $views_cases lib] $logs $path
+    set folder [string map [list /$zr::kit/ /nokit/] [datasheet::kit_folder]]
+    expect_error "the kit's Liberty $folder/sky130_fd_sc_hd__tt_025C_1v80.lib is not there, so the timing of sky130_fd_sc_hd__nand2_1 at tt_025C_1v80 is unknown" {
+        datasheet::figures zr_nand2_1 [list $views_typical] [file join $views_cases lib] $logs $folder
+    }
+    expect_error "the kit's Liberty $folder/sky130_fd_sc_hd__tt_025C_1v80.lib is not there, so the area of sky130_fd_sc_hd__conb_1 is unknown" {
+        datasheet::figures zr_tiehi_1 [list $views_typical] [file join $views_cases lib] $logs $folder
+    }
+
+    # a kit folder that holds the typical corner's Liberty alone
+    set logs [views_logs nokit_ss [datasheet::corners]]
+    set partial [file join [views_folder nokit_partial] nokit]
+    file mkdir $partial
+    file copy [datasheet::kit_lib $views_typical $views_kit] $partial
+    expect_error "the kit's Liberty $partial/sky130_fd_sc_hd__ss_100C_1v60.lib is not there, so the timing of sky130_fd_sc_hd__nand2_1 at ss_100C_1v60 is unknown" {
+        datasheet::figures zr_nand2_1 [datasheet::corners] [file join $views_cases lib] $logs $partial
     }
 }
 

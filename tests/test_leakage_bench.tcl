@@ -449,3 +449,15 @@ case leakage_bench/extra_junction_gmin {
         expect {abs($unbiased($gmin)) < 0.01} "with Y low the unbiased extra device adds $unbiased($gmin) fA at gmin $gmin"
     }
 }
+
+# just either side of the ratio's floor: 0.99 fA is not divided by, and 1.01 fA is
+case leakage_bench/ratio_floor_either_side {
+    set cells {zr_inv_2}
+    set run [bench_run ratio_floor [bench_text [leakage::deck $cells] [bench_standins [leakage_case ratio_floor.spice]]] \
+        [concat [leakage::figures $cells] zr_inv_2_1_ratio]]
+    set values [dict get $run values]
+    expect {[bench_near [dict get $values zr_inv_2_peer_0_fa] [expr {0.99 + $standin_share}] 0.001]} "zr_inv_2_peer_0_fa = [dict get $values zr_inv_2_peer_0_fa]"
+    expect {[bench_near [dict get $values zr_inv_2_peer_1_fa] [expr {1.01 + $standin_share}] 0.001]} "zr_inv_2_peer_1_fa = [dict get $values zr_inv_2_peer_1_fa]"
+    expect {"zr_inv_2_0_ratio" ni [dict get $run printed]} "zr_inv_2_0_ratio is printed for a peer under 1 fA"
+    expect {[bench_near [dict get $values zr_inv_2_1_ratio] [expr {5.0 / 1.01}] 0.01]} "zr_inv_2_1_ratio = [dict get $values zr_inv_2_1_ratio]"
+}
