@@ -197,14 +197,7 @@ proc datasheet::peer_area {peer path} {
 
 # Checks that a kit's Liberty is of the corner, in ns and pF, with our thresholds of delay and transition.
 proc datasheet::check_kit {library path corner thresholds} {
-    set time [liberty_read::simple $library time_unit]
-    if {$time ne "1ns"} {
-        error "$path: time_unit is $time, not 1ns"
-    }
-    set load [liberty_read::complex $library capacitive_load_unit]
-    if {[llength $load] != 2 || [lindex $load 0] != 1 || [string tolower [lindex $load 1]] ne "pf"} {
-        error "$path: capacitive_load_unit is ([join $load {, }]), not (1, pf)"
-    }
+    liberty_read::check_units $library $path
     set conditions [liberty_read::simple $library default_operating_conditions]
     if {$conditions ne $corner} {
         error "$path: its operating conditions are $conditions, not $corner"

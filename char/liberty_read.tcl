@@ -423,8 +423,8 @@ proc liberty_read::point {group i j} {
     return [list [lindex $rows $i $j] [lindex $slews $i] [lindex $loads $j]]
 }
 
-# Checks that a library's tables index the input slew first and the load second, in ns and pF.
-proc liberty_read::check_nldm {library path} {
+# Checks that a library's times are in ns and its loads in pF.
+proc liberty_read::check_units {library path} {
     set time [liberty_read::simple $library time_unit]
     if {$time ne "1ns"} {
         error "$path: time_unit is $time, not 1ns"
@@ -433,6 +433,11 @@ proc liberty_read::check_nldm {library path} {
     if {[llength $load] != 2 || [lindex $load 0] != 1 || [string tolower [lindex $load 1]] ne "pf"} {
         error "$path: capacitive_load_unit is ([join $load {, }]), not (1, pf)"
     }
+}
+
+# Checks that a library's tables index the input slew first and the load second, in ns and pF.
+proc liberty_read::check_nldm {library path} {
+    liberty_read::check_units $library $path
     foreach template [liberty_read::groups $library lu_table_template] {
         set first [liberty_read::simple $template variable_1]
         set second [liberty_read::simple $template variable_2]
