@@ -85,19 +85,11 @@ proc char::leakage {values inputs vdd} {
     return $powers
 }
 
+# the leakage of a state, whichever order its pins are listed in
 proc char::state_power {powers state} {
     foreach item $powers {
         lassign $item known power
-        if {[lsort [dict keys $known]] ne [lsort [dict keys $state]]} {
-            continue
-        }
-        set same 1
-        dict for {pin value} $state {
-            if {[dict get $known $pin] != $value} {
-                set same 0
-            }
-        }
-        if {$same} {
+        if {[lsort -stride 2 $known] eq [lsort -stride 2 $state]} {
             return $power
         }
     }

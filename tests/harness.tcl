@@ -74,6 +74,14 @@ proc expect_error {pattern script} {
     return $message
 }
 
+# a fresh run folder for one case, build/tests/<group>/<name>
+proc scratch {group name} {
+    set folder [file join build tests $group $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
 proc harness::finish {} {
     variable passed
     variable failed

@@ -1,16 +1,9 @@
-# characteriser: functions and arcs, the picks, the checks of each point, and a stand-in cell worked by hand
+# characteriser: functions and arcs, the picks, the checks of each point, and a stand-in cell whose figures have a closed form
 source char/char.tcl
 source char/liberty_read.tcl
 
 set char_cases tests/cases/char
 set char_corner tt_025C_1v80
-
-proc char_folder {name} {
-    set folder [file join build tests char $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
 
 proc char_write {path text} {
     set handle [open $path w]
@@ -61,7 +54,7 @@ case char/arcs_non_unate_refused {
 }
 
 case char/ports_refusals {
-    set folder [char_folder ports]
+    set folder [scratch char ports]
     char_write [file join $folder twice.spice] ".subckt dup A Y VGND VNB VPB VPWR\n.ends\n.subckt dup A Y VGND VNB VPB VPWR\n.ends\n"
     expect_error "*has .subckt dup 2 times*" { cells::ports [file join $folder twice.spice] dup }
     expect_error "*has no .subckt other*" { cells::ports [file join $folder twice.spice] other }
@@ -79,7 +72,7 @@ case char/corner_that_does_not_exist {
 
 case char/missing_netlist {
     set saved $char::extracted
-    set char::extracted [char_folder no_netlist]
+    set char::extracted [scratch char no_netlist]
     set outcome [catch { char::runs zr_inv_2 $char_corner } message]
     set char::extracted $saved
     expect {$outcome == 1} $message
@@ -183,7 +176,7 @@ case char/pin_capacitance_both_orders {
 }
 
 case char/garbled_measurement_line {
-    set folder [char_folder garbled]
+    set folder [scratch char garbled]
     char_write [file join $folder values.txt] "s0_ivpwr = 1.0e-15\ns0_ivpb = 1.0x-15\n"
     set items [list [list static [list $folder "" {s0_ivpwr s0_ivpb}]]]
     expect_error "zr_inv_2 at tt_025C_1v80: *garbled: *values.txt:2: s0_ivpb has the value '1.0x-15'*" {
@@ -198,7 +191,7 @@ case char/garbled_measurement_line {
     }
 }
 
-# A stand-in inverter whose figures follow by hand (tests/cases/char/ideal_inv.spice): the delay is R C ln 2 and
+# A stand-in inverter whose figures have a closed form (tests/cases/char/ideal_inv.spice): the delay is R C ln 2 and
 # the transition R C ln 4 from the input's midpoint, with R 10 kohm up and 5 kohm down and C the load plus 1 fF,
 # the rise draws 1 fF x VDD^2 beyond the load's CV2, the pin holds 2 fF, and the supplies leak 2 pA with A low
 # and 1 pA with A high.
@@ -209,7 +202,7 @@ proc char_ideal {name step_most} {
     dict set cells::cells ideal_inv {outputs {Y {!A}} max_load 0.01}
     set char::extracted $::char_cases
     set char::lef $::char_cases
-    set char::runs [char_folder $name]
+    set char::runs [scratch char $name]
     set outcome [catch {
         set items [char::runs ideal_inv $::char_corner]
         set outcomes [ngspice::launch [lmap item $items {lindex $item 1}]]
@@ -232,7 +225,7 @@ proc char_close {value expected share what {least 0}} {
 }
 
 # At the least time step the tables follow the hand figures within 2%.
-case char/ideal_inverter_by_hand {
+case char/ideal_inverter_closed_form {
     lassign [char_ideal ideal 1.2] figures path
     set library [liberty_read::read $path]
     set cell [liberty_read::only_cell $library ideal_inv $path]

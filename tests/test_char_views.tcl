@@ -6,14 +6,6 @@ source char/datasheet.tcl
 set views_cases tests/cases/char_views
 set views_typical tt_025C_1v80
 
-# a fresh run folder for one case
-proc views_folder {name} {
-    set folder [file join build tests char_views $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
 proc views_write {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
@@ -30,7 +22,7 @@ proc views_read {path} {
 # A log folder as the leakage bench leaves it, <corner>/run.log, in a fresh run folder: each corner's log is
 # tests/cases/char_views/leakage/<prefix><corner>.txt (the repository ignores *.log files).
 proc views_logs {name corners {prefix ""}} {
-    set folder [views_folder $name]
+    set folder [scratch char_views $name]
     foreach corner $corners {
         file mkdir [file join $folder $corner]
         file copy [file join $::views_cases leakage $prefix$corner.txt] [file join $folder $corner run.log]
@@ -280,7 +272,7 @@ case char_views/verilog_tie_no_specify {
 }
 
 case char_views/verilog_icarus_test_tables {
-    set folder [views_folder icarus_test_tables]
+    set folder [scratch char_views icarus_test_tables]
     set checks [icarus_run $folder zr_nand2_1 [file join $views_cases lib $views_typical zr_nand2_1.lib] 0]
     # 00 01 11 10 in Gray code, then 01 11 01 for A and 10 11 10 for B: the first state and the two states
     # reached by changing both inputs check their value alone, and the seven steps of one input also check an
@@ -290,7 +282,7 @@ case char_views/verilog_icarus_test_tables {
 
 # the models of every characterised cell, from the built Liberty, with and without USE_POWER_PINS
 case char_views/verilog_icarus_built {
-    set folder [views_folder icarus_built]
+    set folder [scratch char_views icarus_built]
     foreach cell [cells::names] {
         foreach power {0 1} {
             set checks [icarus_run $folder $cell [file join build lib $views_typical $cell.lib] $power]
@@ -430,7 +422,7 @@ case char_views/datasheet_kit_read_once {
     trace add execution liberty_read::read enter {apply {{command operation} {lappend ::views_reads [lindex $command 1]}}}
     try {
         datasheet::write {zr_nand2_1 zr_nand2_1} [datasheet::corners] [file join $views_cases lib] $logs $views_kit \
-            [views_folder read_once_pages]
+            [scratch char_views read_once_pages]
     } finally {
         trace remove execution liberty_read::read enter {apply {{command operation} {lappend ::views_reads [lindex $command 1]}}}
     }
@@ -485,7 +477,7 @@ case char_views/datasheet_nokit {
     expect_error "nokit is no corner of the template*" {
         views_page zr_nand2_1 [list $views_typical nokit] $logs
     }
-    set folder [string map [list /$zr::kit/ /nokit/] [datasheet::kit_folder]]
+    set folder [file join $::env(PDK_ROOT) nokit libs.ref sky130_fd_sc_hd lib]
     expect_error "the kit's Liberty $folder/sky130_fd_sc_hd__tt_025C_1v80.lib is not there, so the timing of sky130_fd_sc_hd__nand2_1 at tt_025C_1v80 is unknown" {
         datasheet::figures zr_nand2_1 [list $views_typical] [file join $views_cases lib] $logs $folder
     }
@@ -495,7 +487,7 @@ case char_views/datasheet_nokit {
 
     # a kit folder that holds the typical corner's Liberty alone
     set logs [views_logs nokit_ss [datasheet::corners]]
-    set partial [file join [views_folder nokit_partial] nokit]
+    set partial [file join [scratch char_views nokit_partial] nokit]
     file mkdir $partial
     file copy [datasheet::kit_lib $views_typical $views_kit] $partial
     expect_error "the kit's Liberty $partial/sky130_fd_sc_hd__ss_100C_1v60.lib is not there, so the timing of sky130_fd_sc_hd__nand2_1 at ss_100C_1v60 is unknown" {

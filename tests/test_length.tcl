@@ -1,13 +1,6 @@
 # device length study
 source studies/length/length.tcl
 
-proc length_scratch {name} {
-    set folder [file join build tests length $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
 proc length_case {name} {
     return [file join tests cases length $name]
 }
@@ -214,7 +207,7 @@ case ngspice/read_values {
 
 # a probe reads the current into the load, and the supply's own current has the other sense
 case length/run_probe_sense {
-    set folder [length_scratch probe]
+    set folder [scratch length probe]
     set results [ngspice::run [list [list $folder [read_case probe.spice] {vprobe#branch vsupply#branch}]]]
     expect {[dict get [lindex $results 0] vprobe#branch] == 1e-3}
     expect {[dict get [lindex $results 0] vsupply#branch] == -1e-3}
@@ -233,8 +226,8 @@ case length/kit_settings {
 case length/kit_settings_missing {
     set saved $::env(PDK_ROOT)
     unset -nocomplain ngspice::settings
-    set ::env(PDK_ROOT) [file normalize [length_scratch nokit]]
-    set outcome [catch { ngspice::run [list [list [length_scratch no_settings] [read_case probe.spice] {vprobe#branch}]] } message]
+    set ::env(PDK_ROOT) [file normalize [scratch length nokit]]
+    set outcome [catch { ngspice::run [list [list [scratch length no_settings] [read_case probe.spice] {vprobe#branch}]] } message]
     set ::env(PDK_ROOT) $saved
     unset -nocomplain ngspice::settings
     expect {$outcome == 1}
@@ -243,7 +236,7 @@ case length/kit_settings_missing {
 
 # every run folder's .spiceinit holds the kit's settings and one thread
 case length/spiceinit_from_kit {
-    set folder [length_scratch spiceinit]
+    set folder [scratch length spiceinit]
     ngspice::run [list [list $folder [read_case probe.spice] {vprobe#branch}]]
     set handle [open [file join $folder .spiceinit]]
     set lines [split [string trim [read $handle]] \n]
@@ -264,7 +257,7 @@ proc probe_device {l_nm {w 0.36}} {
 # Bins of case_nfet at W = 0.36 run 0.150 to 0.180 and 0.200 to 0.250 um. ngspice in the kit's mode refuses each
 # bin's lmax and what lies outside every bin, and it refuses W = wmax too.
 case length/probe_bin_ends {
-    set folder [length_scratch probe_ends]
+    set folder [scratch length probe_ends]
     set groups {}
     foreach l {145 150 175 180 195 200 245 250} {
         lappend groups [list [file join $folder $l] probe [dict create a [probe_device $l]]]
@@ -284,7 +277,7 @@ case length/probe_bin_ends {
 
 # a refused group runs again one device a deck, and the refusal falls on its device, in either order
 case length/probe_split_both_orders {
-    set folder [length_scratch probe_split]
+    set folder [scratch length probe_split]
     set groups [list         [list [file join $folder first] probe [dict create a [probe_device 175] b [probe_device 180]]]         [list [file join $folder second] probe [dict create a [probe_device 180] b [probe_device 175]]]         [list [file join $folder both] probe [dict create a [probe_device 170] b [probe_device 160]]]]
     lassign [length::probe [length_case binning.lib.spice] $groups] results decks
     expect {[dict get [lindex $results 0] a] eq "" && [dict get [lindex $results 0] b] ne ""} [lindex $results 0]
@@ -295,7 +288,7 @@ case length/probe_split_both_orders {
 
 # without the kit's hsa mode the same ngspice takes L = lmax into the bin, which is why the settings matter
 case length/probe_without_kit_mode {
-    set folder [length_scratch probe_plain]
+    set folder [scratch length probe_plain]
     set saved [ngspice::settings]
     set ngspice::settings {{set ng_nomodcheck}}
     set outcome [catch {
@@ -308,7 +301,7 @@ case length/probe_without_kit_mode {
 
 # a deck that fails for any other reason than a missing model is an error, never a refusal
 case length/probe_other_failure {
-    set folder [length_scratch probe_fails]
+    set folder [scratch length probe_fails]
     set device [dict create type nfet model zr_no_such_cell w 0.36 l_nm 170]
     expect_error "*probe_fails/one: ngspice: *unknown subckt*" {
         length::probe [length_case binning.lib.spice] [list [list [file join $folder one] probe [dict create a $device b [probe_device 170]]]]
@@ -329,7 +322,7 @@ case length/sweep_cases {
     set zr::corners {c1 {process probe vdd 1.80 temp 25}}
     set zr::models {nfet {special case_nfet regular case_nfet} pfet {special case_nfet regular case_nfet}}
     set zr::special_below_w 0.39
-    set length::build [length_scratch sweep]
+    set length::build [scratch length sweep]
     set outcome [catch { length::sweep [length_case binning.lib.spice] } sweep]
     lassign $saved zr::corners zr::models zr::special_below_w length::build
     expect {$outcome == 0} $sweep
@@ -349,7 +342,7 @@ case length/sweep_cases {
 
 # the special nfet of the kit at W = 0.36 um: ngspice in the kit's mode refuses its bin's lmax, 0.18 um
 case length/probe_kit_lmax {
-    set folder [length_scratch probe_kit]
+    set folder [scratch length probe_kit]
     set model [dict get $zr::models nfet special]
     set groups {}
     foreach l {175 180} {
@@ -361,15 +354,15 @@ case length/probe_kit_lmax {
 }
 
 case length/run_failing_deck {
-    set folder [length_scratch failing]
+    set folder [scratch length failing]
     expect_error "*failing: ngspice: *unknown subckt*" {
         ngspice::run [list [list $folder [read_case failing.spice] {v1#branch}]]
     }
 }
 
 case length/run_missing_measurement {
-    set good [length_scratch good]
-    set lacking [length_scratch lacking]
+    set good [scratch length good]
+    set lacking [scratch length lacking]
     expect_error "*lacking: *values.txt has no vmissing#branch*" {
         ngspice::run [list [list $good [read_case probe.spice] {vprobe#branch}] [list $lacking [read_case probe.spice] {vprobe#branch vmissing#branch}]] 2
     }
@@ -377,9 +370,9 @@ case length/run_missing_measurement {
 
 case length/run_without_ngspice {
     set path $::env(PATH)
-    set ::env(PATH) [file normalize [length_scratch empty_path]]
+    set ::env(PATH) [file normalize [scratch length empty_path]]
     unset -nocomplain ::auto_execs
-    set outcome [catch { ngspice::run [list [list [length_scratch no_tool] [read_case probe.spice] {vprobe#branch}]] } message]
+    set outcome [catch { ngspice::run [list [list [scratch length no_tool] [read_case probe.spice] {vprobe#branch}]] } message]
     set ::env(PATH) $path
     unset -nocomplain ::auto_execs
     expect {$outcome == 1}
@@ -419,7 +412,7 @@ case length/sig3 {
 # The leakage that the study reads from its 0 V sources, against the same device on its own supply and against
 # the inner device's currents: channel, substrate, gate-induced drain leakage and the drain junction.
 case length/hand_check_off_devices {
-    set folder [length_scratch hand_check]
+    set folder [scratch length hand_check]
     set circuits [list [length::off_circuit nfet special 170] [length::off_circuit pfet special 170]]
     set deck [length::deck "length study hand check" tt_025C_1v80 $zr::gmin $circuits]
     set nfet [dict get $zr::models nfet special]

@@ -1,4 +1,4 @@
-* ideal_inv: a stand-in inverter whose figures follow by hand. Y is pulled to VPWR through 10 kohm while A is
+* ideal_inv: a stand-in inverter whose figures have a closed form. Y is pulled to VPWR through 10 kohm while A is
 * below half of VPWR, and to VGND through 5 kohm above it; 1 fF sits on Y inside the cell and 2 fF on A. The
 * supplies carry 1 pA between them while A is high and 2 pA while it is low.
 .subckt ideal_inv A VGND VNB VPB VPWR Y
