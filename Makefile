@@ -9,12 +9,14 @@ CELLS := zr_tap_1 zr_tiehi_1 zr_tielo_1 zr_base zr_inv_2 zr_buf_1 zr_nand2_1 zr_
 CONFIGURATIONS := zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1
 # cells with a function, which the characteriser writes Liberty for (char/cells.tcl)
 CHARACTERISED := $(CONFIGURATIONS) zr_tiehi_1 zr_tielo_1
+# every cell with devices, which signoff extract writes for the characteriser, the benches and the tests
+EXTRACTED := $(CHARACTERISED) zr_base
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_SOURCES := char/char.tcl char/ngspice.tcl char/cells.tcl char/arcs.tcl char/decks.tcl char/liberty.tcl tech/zr_template.tcl
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := layout/zr.tcl layout/tie.tcl layout/base.tcl layout/build.tcl tech/zr_template.tcl fabric/zr_base.tcl fabric/viamap.tcl
 FABRIC_SOURCES := fabric/main.tcl fabric/viamap.tcl fabric/family.tcl fabric/bases.tcl tech/zr_template.tcl \
-  $(patsubst %,cells/%.spice,zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1)
+  $(patsubst %,cells/%.spice,zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1) $(wildcard fabric/functions/*.spice)
 
 .PHONY: all views extracted lib verilog datasheets bench update-views unit-tests xor signoff test study fabric clean
 .DELETE_ON_ERROR:
@@ -36,8 +38,8 @@ build/lef/zr_site.lef: tech/site_lef.tcl tech/zr_template.tcl
 # the netlists that the characteriser, the benches and signoff simulate
 extracted: build/extracted/stamp
 
-build/extracted/stamp: $(CHARACTERISED:%=build/gds/%.gds) $(CHARACTERISED:%=cells/%.spice)
-	signoff extract signoff/zr.toml $(CHARACTERISED)
+build/extracted/stamp: $(EXTRACTED:%=build/gds/%.gds) $(EXTRACTED:%=cells/%.spice)
+	signoff extract signoff/zr.toml $(EXTRACTED)
 	touch $@
 
 # Liberty of every characterised cell at every corner, one ngspice process and thread a deck

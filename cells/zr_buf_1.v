@@ -16,7 +16,7 @@ module zr_buf_1 (
 
     specify
         // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00547723 pF
-        (A => X) = (0.209896, 0.197269);
+        (A => X) = (0.20708, 0.194214);
     endspecify
 endmodule
 `endcelldefine

@@ -20,7 +20,7 @@ that the part which covers the finding comes later, and the part is listed in ``
        peer draws under 1 fA)
    * - 2. L = 0.18 um is the leakiest length for the hvt pfet
      - medium
-     - L per device type (0.17 um nfet, 0.15 um pfet), taken from the length study (see case 14)
+     - L per device type (0.17 um nfet, 0.15 um pfet), taken from the length study (see case B5)
      - The device length study and ``tests/test_length.tcl``, and the leak_zr_* rows of the leakage bench
        (``signoff run``, spec). leak_zr_nor2_1 misses at ss_100C_1v60 and stands on ``signoff/pending``
    * - 3. The derived tap pitch was one site short
@@ -58,7 +58,8 @@ that the part which covers the finding comes later, and the part is listed in ``
      - The leakage bench's leak_zr_base row in ``signoff run``, and its second pass at 1e17 ohm, which prints
        the shunts' share of every figure (zr_base_shunt_fa)
 
-The cases of the second review of the plan that held, and what was found while building the base block.
+The second round of the architecture's review, made when the plan moved the base to its template of four pairs
+and six met1 lines, by a reviewer who had only the requirements and the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -68,30 +69,65 @@ The cases of the second review of the plan that held, and what was found while b
      - Severity
      - Fix
      - Covering test or run
-   * - 10. A configuration's poly licons change the npc that Magic generates, and an XOR on diff, poly, li1
+   * - 10. The XOR against the base fails on npc as the plan read, because Magic makes npc only around the
+       poly licons that a cell holds
+     - high
+     - The base and every configuration draw npc as a mask hint over every poly-licon site of every gate
+       (B1 below)
+     - ``make xor``, which compares npc, ``tests/test_views.tcl`` (views/base_npc_over_every_gate: every gate
+       licon site of the frozen base lies inside npc grown by 0.1 um, one npc rectangle a gate; and
+       views/npc_cover_limits: npc one grid step short on any side fails) and ``tests/test_xor.tcl``
+       (xor/npc_moved)
+   * - 11. The base's 10 fA row can measure the shunts rather than the cell, because ngspice puts ``rshunt``
+       on every node of the deck
+     - medium
+     - R is 1e19 ohm, and a second pass at 1e17 ohm prints the shunts' share beside the figure at every corner
+     - The leakage bench in ``signoff run`` (spec: leak_zr_base, and the figure zr_base_shunt_fa at each of the
+       three corners) and ``tests/test_leakage_bench.tcl`` (leakage_bench/shunt_share)
+   * - 12. The tap fault can't be caught in a core narrower than two tap pitches
+     - medium
+     - The QA kit's rows and the routed block's rows are at least 67 sites long with the first tap at site 0
+     - Not built yet (the tap fault, the QA tap check and the routed block stand in ``signoff/pending``)
+   * - 13. The plan still described the 0.46 um contacted pitch
+     - low
+     - The contacts sit (0.69 - L) / 2 from each gate edge, on the 5 nm grid, and the plan says so
+     - ``signoff run`` (drc, lvs) and ``make xor`` on every configuration, and ``tests/test_template.tcl``
+       (template/contact_offset_limits)
+
+What was found while building the base block, before the second round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1. A configuration's poly licons change the npc that Magic generates, and an XOR on diff, poly, li1
        and met1 does not see it
      - high
      - Every cell of the base draws npc over all licon sites of each gate, and the XOR compares every mask but
-       the poly licons and mcon
+       the poly licons and mcon. A licon counts as a poly licon only where it lies wholly on poly
      - ``make xor``, ``tests/test_views.tcl`` (views/base_npc_over_every_gate) and ``tests/test_xor.tcl``
-       (xor/npc_moved)
-   * - 11. The QA kit's abutment check misses spacing errors and shorts between neighbours, and never checks
+       (xor/npc_moved, xor/licon_across_poly_onto_diff_fails, xor/licon_past_pad_edge_fails)
+   * - B2. The QA kit's abutment check misses spacing errors and shorts between neighbours, and never checks
        row pairs that share VPWR
      - high
      - The QA kit is to run Magic DRC and a signal-short check on arrays of every ordered cell pair in N and FN,
        in row pairs sharing VGND and sharing VPWR
      - Not built yet (``qa:pair_arrays`` in ``signoff/pending``)
-   * - 12. A tap in one row and a logic cell in the facing row put nsdm and psdm corner to corner over the
+   * - B3. A tap in one row and a logic cell in the facing row put nsdm and psdm corner to corner over the
        shared rail (nsdm.1, nsdm.2, psdm.2 in ``signoff``'s abutment array)
      - high
      - nsdm and psdm reach 0.19 um past the rail edges in every cell, and a tap swaps them only inside
      - ``signoff run`` (abutment) and ``tests/test_views.tcl`` (views/tap_implant_bands)
-   * - 13. Magic 8.3.629 writes only the first value set on a mask-hint property, so a second implant band
+   * - B4. Magic 8.3.629 writes only the first value set on a mask-hint property, so a second implant band
        of a cell was lost
      - medium
      - The layout procs collect the hints and set each property once, when the cell is written
      - ``tests/test_views.tcl`` (views/tap_implant_bands)
-   * - 14. In the kit's ngspice mode (``ngbehavior=hsa``, as the kit's spinit and ``signoff`` run it) the special
+   * - B5. In the kit's ngspice mode (``ngbehavior=hsa``, as the kit's spinit and ``signoff`` run it) the special
        nfet at W = 0.36 um has no model at L = 0.18 um, the end of its bin, so no simulation of a logic cell
        could run
      - high
@@ -119,8 +155,8 @@ reviewer who had no part in it, from the issue's requirements, the architecture 
      - ``tclsh fabric/main.tcl`` (the via-map study's table)
    * - R2. npc is not fixed across configurations
      - high
-     - As case 10
-     - As case 10
+     - As case B1
+     - As case B1
    * - R3. NOR2 (A, B) and AOI21 (A1, A2) put two inputs on one met2 track (x = 2.99 um), so one must leave
        downwards and the other upwards
      - medium
@@ -129,8 +165,9 @@ reviewer who had no part in it, from the issue's requirements, the architecture 
    * - R4. L2's only met2 track (x = 1.15 um) puts a via1's met1 0.095 um from L3. No cell has a pin there
        beside another net today
      - low
-     - None yet. The via-map tool's pin point does not model the via1's met1
-     - Not built yet (``test:pin_via_pad`` in ``signoff/pending``)
+     - The study's pin point now models the via1's met1 (case C2 below). On the nine-site base every line is
+       0.69 um from its neighbours, and the via's met1 comes no nearer to another line than 0.27 um
+     - ``tests/test_viamap.tcl`` (viamap/pin_point_branch_limit, viamap/pin_point_either_way_round)
    * - R5. The change's cost is not stated. Every logic cell is 16.7% larger than the six-site plan (2.04 times
        hd's inv_2), and four-pair functions no longer fit one block
      - medium
@@ -154,3 +191,59 @@ reviewer who had no part in it, from the issue's requirements, the architecture 
      - The report gives each line's extent, the whole lines, every pin with its track point and a legend, and
        names the frozen description
      - ``tclsh fabric/main.tcl`` and ``[[rebuilt]]`` of the report
+
+The review of the move to the four-pair, six-line base (``lone3``, nine sites), made by a reviewer who had no
+part in it, from the architecture, the locked specification, the design document and the via-map study, with
+small solver and ngspice runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C1. The study reported OAI21 unsat on the base with its options open, but that held only for the order
+       of its series devices in the study's netlist. With the parallel nfets at VGND, as the kit's o21ai_1,
+       the base realises it
+     - medium
+     - The study tries every order of a further function's series stacks that no renaming of its inputs makes
+       equal (two for OAI21, three for AOI211 and OAI211), and reports a function sat where one order is
+     - ``tclsh fabric/main.tcl`` (the table of further functions) and ``tests/test_viamap.tcl``
+       (viamap/oai21_order)
+   * - C2. A via1 at the reported pin point y = 0.51 um of a lower line brings its met1 within 0.085 um of the
+       rail branch under the line, where 0.14 um is needed, so the report named a point that no router can use
+     - low
+     - The pin point is the lowest track point where a via1 with its met1 (0.26 by 0.32 um either way round)
+       keeps 0.14 um from every other conductor of the base, which is y = 0.85 um on a lower line. The
+       inputs of zr_nand2_1, zr_nor2_1 and zr_aoi21_1 that share the met2 track at x = 2.99 um keep one access
+       point each
+     - ``tests/test_viamap.tcl`` (viamap/pin_point_branch_limit, viamap/pin_point_either_way_round,
+       viamap/pin_point_own_link_is_no_neighbour, viamap/pin_point_none). The shared track stays open
+       (``test:shared_pin_track`` in ``signoff/pending``)
+   * - C3. The design document still put the zr_nand2_1 row at ff_n40C_1v95 on ``signoff/pending`` at -0.0003 fA,
+       where the nine-site cell meets it at +0.0049 fA
+     - low
+     - The document gives the new margin and says that it lies inside the cell's balance of 0.09 fA, so the
+       row is met by round-off
+     - ``signoff run`` (spec: leak_zr_nand2_1)
+   * - C4. ``build/extracted/zr_base.spice`` was left from the three-pair base, because the build extracted only
+       the cells that it characterises
+     - low
+     - ``make extracted`` writes the base's netlist too
+     - ``make extracted``
+   * - C5. The study inferred that NAND2 and AOI21 can't share the eight-site bases' options from the
+       leave-one-out runs alone, which show only that each takes part in the conflict
+     - low
+     - Where exactly two functions each free the other four, the study asks about the two alone together, and
+       says that they can't share only where that is unsat (it is, on every eight-site base)
+     - ``tclsh fabric/main.tcl`` (the table of bases studied)
+
+The review found sound, by its own runs: the study is reproducible (a run with two jobs gave byte-identical
+outputs in 3 min 59 s), the choice rule picks ``lone3`` over its mirror image by the order listed, no base of
+the family fits eight sites with both islands at 0.69 um, a strip of four can't take AOI21, no choice of the
+options keeps NAND3 or NOR3 beside the five functions, the signal diffusion of each configuration and its sum
+(3.0024 um2), the column areas against the extracted AD and AS, the dummies touching only rails, a DC truth
+table of every configuration after extraction, and the area ratios. It did not check the unsat verdicts at the
+0.46 um pitch beyond the tool, nor run DRC, the XOR or pin access of its own.

@@ -4,13 +4,14 @@ source [file join [file dirname [info script]] .. tech zr_template.tcl]
 namespace eval family {
     # li1 levels between the N and P contacts, {bottom top}; a gate's poly pad sits on one of them
     variable levels {1 {0.825 0.995} 2 {1.245 1.415}}
-    variable line_half 0.115
     variable contact_half 0.085
     variable line_bottom 0.435
     variable line_top 1.945
     variable line_pitch 0.37
     variable li1_pitch 0.34
     variable pad_pitch 0.48
+    # the gencell's diffusion beyond an end contact
+    variable diff_beyond_contact 0.06
 }
 
 proc family::r {args} {
@@ -52,17 +53,15 @@ proc family::rails {width columns} {
 # different levels. Each level is cut into li1 pieces at the lines and gates, and pieces closer than the li1
 # pitch must be one piece.
 proc family::base {name spec} {
-    variable levels
-    variable line_half
     variable contact_half
     variable line_bottom
     variable line_top
     variable line_pitch
     variable li1_pitch
     variable pad_pitch
-    if {[dict exists $spec levels]} {
-        set levels [dict get $spec levels]
-    }
+    variable diff_beyond_contact
+    # a base's own levels and line width leave the family's defaults as they are
+    set levels [dict get [dict merge [list levels $family::levels] $spec] levels]
     set site $zr::site_width
     set height $zr::row_height
     set sites [dict get $spec sites]
@@ -108,6 +107,23 @@ proc family::base {name spec} {
     set first [expr {[lindex $columns 0] - 0.15}]
     set last [expr {[lindex $columns end] + 0.15}]
 
+    # Each column's diffusion runs from gate edge to gate edge, or past an end contact. Its area on a signal
+    # net adds junction leakage, which the study weighs.
+    set beyond [expr {$contact_half + $diff_beyond_contact}]
+    set extents [lmap x $columns {list [expr {$x - $beyond}] [expr {$x + $beyond}]}]
+    set extents [dict create nfet $extents pfet $extents]
+    dict for {gate ends} $pairs {
+        set x [lindex $gates [expr {$gate - 1}]]
+        lassign $ends left right
+        foreach type {nfet pfet} {
+            set half [expr {[set zr::${type}_l] / 2.0}]
+            set spans [dict get $extents $type]
+            lset spans $left 1 [expr {$x - $half}]
+            lset spans $right 0 [expr {$x + $half}]
+            dict set extents $type $spans
+        }
+    }
+
     # rails with a branch over each column end
     set conductors [dict merge $conductors [family::rails $width $columns]]
 
@@ -143,8 +159,12 @@ proc family::base {name spec} {
         incr k
         set xl [expr {$x - $contact_half}]
         set xr [expr {$x + $contact_half}]
-        dict set conductors N$k [dict create layer li1 kind column rects [list [family::r $xl $edge_li $xr [expr {$nb + $w + $li_beyond}]]]]
-        dict set conductors P$k [dict create layer li1 kind column rects [list [family::r $xl [expr {$pt - $w - $li_beyond}] $xr [expr {$height - $edge_li}]]]]
+        lassign [lindex [dict get $extents nfet] [expr {$k - 1}]] a b
+        set n_area [format %.4f [expr {($b - $a) * $w}]]
+        lassign [lindex [dict get $extents pfet] [expr {$k - 1}]] a b
+        set p_area [format %.4f [expr {($b - $a) * $w}]]
+        dict set conductors N$k [dict create layer li1 kind column area $n_area rects [list [family::r $xl $edge_li $xr [expr {$nb + $w + $li_beyond}]]]]
+        dict set conductors P$k [dict create layer li1 kind column area $p_area rects [list [family::r $xl [expr {$pt - $w - $li_beyond}] $xr [expr {$height - $edge_li}]]]]
         dict set contacts N${k}_rail [dict create layer mcon joins [list N$k VGND] rect [family::r {*}[lindex [zr::rail_mcon VGND $x] 0]]]
         dict set contacts P${k}_rail [dict create layer mcon joins [list P$k VPWR] rect [family::r {*}[lindex [zr::rail_mcon VPWR $x] 0]]]
 

@@ -6,6 +6,9 @@
 # SMT problem (device placement, one net a conductor, every net connected, no contact between two nets, a pin on
 # every signal net, unused pairs on rail columns only) and lets z3 decide it, so "no configuration" is a proof.
 
+# the row template gives the routing tracks of a pin point
+source [file join [file dirname [info script]] .. tech zr_template.tcl]
+
 namespace eval viamap {
     variable rlimit 200000000
     variable mcon_space 0.19
@@ -99,7 +102,7 @@ proc viamap::check_description {base {origin description}} {
             }
         }
         foreach key [dict keys $conductor] {
-            if {$key ni {layer kind net pin rects optional_rects when}} {
+            if {$key ni {layer kind net pin rects optional_rects when area}} {
                 viamap::fail "$origin: conductor $name has an unknown key '$key'"
             }
         }
@@ -111,6 +114,9 @@ proc viamap::check_description {base {origin description}} {
         }
         if {[dict get $conductor kind] ni {column gate rail line level pad}} {
             viamap::fail "$origin: conductor $name is of kind '[dict get $conductor kind]'"
+        }
+        if {[dict exists $conductor area] && (![string is double -strict [dict get $conductor area]] || [dict get $conductor area] < 0)} {
+            viamap::fail "$origin: conductor $name has a garbled diffusion area '[dict get $conductor area]'"
         }
         if {[dict get $conductor kind] eq "rail" && ![dict exists $conductor net]} {
             viamap::fail "$origin: rail $name names no net"
@@ -232,10 +238,10 @@ proc viamap::parse_netlist {text {origin netlist}} {
             }
             {^\.ends$} {}
             {^[xm]} {
-                if {[llength $words] < 6} {
-                    viamap::fail "$origin: a device line with too few fields: $line"
-                }
-                lassign $words device drain gate source bulk model
+                # the model is the last word that is no parameter, and a MOS device has four terminals before it
+                set fields [lsearch -all -inline -not $words *=*]
+                set device [lindex $fields 0]
+                set model [lindex $fields end]
                 if {[string match *nfet* $model]} {
                     set type nfet
                 } elseif {[string match *pfet* $model]} {
@@ -243,6 +249,10 @@ proc viamap::parse_netlist {text {origin netlist}} {
                 } else {
                     viamap::fail "$origin: $device is a $model, which is no MOS device"
                 }
+                if {[llength $fields] != 6} {
+                    viamap::fail "$origin: a device line with too [expr {[llength $fields] < 6 ? "few" : "many"}] fields: $line"
+                }
+                lassign $fields device drain gate source bulk model
                 lappend devices [dict create name $device type $type d $drain g $gate s $source]
             }
             default {
@@ -356,6 +366,49 @@ proc viamap::gap {first second} {
     set dx [expr {max(0.0, max($a1 - $x2, $x1 - $a2))}]
     set dy [expr {max(0.0, max($b1 - $y2, $y1 - $b2))}]
     return [expr {hypot($dx, $dy)}]
+}
+
+# The point of a pin: a met2 track and a met1 track inside the line, 0.03 um in from each side, where a via1's
+# met1 (0.055 um around the via, 0.085 um on two opposite sides) keeps the met1 spacing from every other
+# conductor of the base.
+proc viamap::pin_point {base name} {
+    set via_half [expr {0.15 / 2}]
+    set rects [dict get $base conductors $name rects]
+    set others {}
+    dict for {other conductor} [dict get $base conductors] {
+        if {$other ne $name && [dict get $conductor layer] eq "met1"} {
+            lappend others {*}[dict get $conductor rects]
+        }
+    }
+    dict for {link entry} [dict get $base links] {
+        if {$name ni [dict get $entry joins] && [dict get $base conductors [lindex [dict get $entry joins] 0] layer] eq "met1"} {
+            lappend others {*}[dict get $entry rects]
+        }
+    }
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    for {set j 0} {$j < $zr::tracks} {incr j} {
+        set y [expr {$zr::met1_offset + $j * $zr::met1_pitch}]
+        for {set i 0} {$i < 40} {incr i} {
+            set x [expr {$zr::met2_offset + $i * $zr::met2_pitch}]
+            if {$x - 0.03 < $x1 - 1e-9 || $x + 0.03 > $x2 + 1e-9 || $y - 0.03 < $y1 - 1e-9 || $y + 0.03 > $y2 + 1e-9} {
+                continue
+            }
+            foreach {across along} {0.055 0.085 0.085 0.055} {
+                set pad [list [expr {$x - $via_half - $across}] [expr {$y - $via_half - $along}] [expr {$x + $via_half + $across}] [expr {$y + $via_half + $along}]]
+                set clear 1
+                foreach other $others {
+                    if {[viamap::gap $pad $other] < $viamap::met1_space - 1e-9} {
+                        set clear 0
+                        break
+                    }
+                }
+                if {$clear} {
+                    return [list [format %.3f $x] [format %.3f $y]]
+                }
+            }
+        }
+    }
+    viamap::fail "no track point inside $name takes a via1 clear of the other conductors' met1"
 }
 
 # Each contact must lie on both of its conductors with the kit's enclosures, so that the layout drawn from the
@@ -636,7 +689,7 @@ proc viamap::target_model {base target tag} {
         dict lappend pairs [dict get $host pair] $name
     }
 
-    # an unused pair has its gate on a rail and touches rail columns only
+    # an unused pair has its gate on VGND, as the dummies of the schematics, and touches rail columns only
     set vpwr [dict get $index VPWR]
     set vgnd [dict get $index VGND]
     dict for {pair members} $pairs {
@@ -651,7 +704,7 @@ proc viamap::target_model {base target tag} {
             }
         }
         set gate [viamap::symbol $tag n [dict get $base devices $first gate]]
-        lappend idle "(or (= $gate $vpwr) (= $gate $vgnd))"
+        lappend idle "(= $gate $vgnd)"
         lappend lines "(assert (=> (not [viamap::symbol $tag used $first]) (and [join $idle])))"
     }
 
@@ -674,40 +727,28 @@ proc viamap::target_model {base target tag} {
 # The same question answered with connectivity added lazily: z3 decides the rest, each net's pieces in its
 # answer are checked, and every split net adds the constraint that some edge across the split carries the net.
 # Each added constraint holds in every connected answer, so the loop ends in a connected answer or in unsat.
-proc viamap::solve {base targets {folder ""} {minimize 1} {cost ""}} {
+proc viamap::solve {base targets {folder ""} {minimize 1} {objectives contacts}} {
     viamap::check_geometry $base
     if {$folder eq ""} {
         set folder [file join build fabric]
     }
     file mkdir $folder
-    set log [open [file join $folder [dict get $base name].smt2] w]
-    if {[catch {open "|z3 -in -smt2 2>@1" r+} z3]} {
-        close $log
-        viamap::fail "z3 can't be started: $z3"
-    }
-    fconfigure $z3 -buffering line
-    set send [list apply {{z3 log text} {
-        puts $z3 $text
-        puts $log $text
-    }}]
-    {*}$send $z3 $log "(set-option :produce-models true)\n(set-option :rlimit $viamap::rlimit)"
+    set preamble [list "(set-option :produce-models true)" "(set-option :rlimit $viamap::rlimit)"]
     foreach option [dict keys [dict get $base options]] {
-        {*}$send $z3 $log "(declare-const [viamap::symbol o $option] Bool)"
+        lappend preamble "(declare-const [viamap::symbol o $option] Bool)"
     }
     foreach rule [dict get $base rules] {
         set literals [lmap literal $rule {
             expr {[string index $literal 0] eq "!" ? "(not [viamap::symbol o [string range $literal 1 end]])" : [viamap::symbol o $literal]}
         }]
-        {*}$send $z3 $log "(assert [viamap::any $literals])"
+        lappend preamble "(assert [viamap::any $literals])"
     }
     set models {}
-    set placed {}
     set tag 0
     foreach target $targets {
         set model [viamap::target_model $base $target t[incr tag]]
         lappend models $model
-        {*}$send $z3 $log [join [dict get $model lines] \n]
-        lappend placed {*}[dict get $model placed]
+        lappend preamble {*}[dict get $model lines]
     }
     set asked [lmap option [dict keys [dict get $base options]] {viamap::symbol o $option}]
     set tag 0
@@ -720,21 +761,68 @@ proc viamap::solve {base targets {folder ""} {minimize 1} {cost ""}} {
         lappend asked {*}[dict keys [dict get $model placements]]
     }
 
+    # each objective an integer, bounded from above round by round
+    if {!$minimize} {
+        set objectives {}
+    }
+    set costs {}
+    foreach objective $objectives {
+        set cost [viamap::symbol c [llength $costs]]
+        lappend preamble "(declare-const $cost Int)" "(assert (= $cost [viamap::weighted [viamap::objective_terms $base $models $objective]]))"
+        lappend costs $cost
+        lappend asked $cost
+    }
+
+    # Objectives are taken in turn, each bounded below its best answer's value until no answer is left. z3 runs
+    # much slower under push and pop, so a bound that leaves no answer is dropped by starting z3 afresh with
+    # what still holds: the preamble, the connectivity cuts and the values of the objectives already taken.
+    set log [open [file join $folder [dict get $base name].smt2] w]
+    set z3 ""
+    set kept {}
     set best ""
     set rounds 0
+    set level 0
     while 1 {
+        if {$z3 eq ""} {
+            puts $log "; z3 started"
+            if {[catch {open "|z3 -in -smt2 2>@1" r+} z3]} {
+                close $log
+                viamap::fail "z3 can't be started: $z3"
+            }
+            fconfigure $z3 -buffering full
+            foreach line [concat $preamble $kept] {
+                puts $z3 $line
+                puts $log $line
+            }
+            flush $z3
+            fconfigure $z3 -buffering line
+        }
+        if {$best ne "" && $level < [llength $costs]} {
+            set cost [lindex $costs $level]
+            viamap::send $z3 $log "(assert (< $cost [dict get $best [string trim $cost |]]))"
+        }
         incr rounds
-        {*}$send $z3 $log "(check-sat)"
+        viamap::send $z3 $log "(check-sat)"
         set status [string trim [gets $z3]]
         if {$status eq "unsat"} {
-            break
+            close $z3
+            set z3 ""
+            if {$best eq ""} {
+                break
+            }
+            set cost [lindex $costs $level]
+            lappend kept "(assert (= $cost [dict get $best [string trim $cost |]]))"
+            if {[incr level] >= [llength $costs]} {
+                break
+            }
+            continue
         }
         if {$status ne "sat"} {
             close $z3
             close $log
             viamap::fail "z3 gave '$status' after $rounds rounds, which decides nothing (its rlimit is $viamap::rlimit)"
         }
-        {*}$send $z3 $log "(get-value ([join $asked]))\n(echo \"END\")"
+        viamap::send $z3 $log "(get-value ([join $asked]))\n(echo \"END\")"
         set text ""
         while {[gets $z3 line] >= 0} {
             if {[string trim $line] eq "END"} {
@@ -758,28 +846,81 @@ proc viamap::solve {base targets {folder ""} {minimize 1} {cost ""}} {
         set cuts [viamap::cuts $base $models $found]
         if {[llength $cuts]} {
             foreach cut $cuts {
-                {*}$send $z3 $log "(assert $cut)"
+                lappend kept "(assert $cut)"
+                viamap::send $z3 $log [lindex $kept end]
             }
             continue
         }
         set best $found
-        if {!$minimize} {
+        if {$level >= [llength $costs]} {
             break
         }
-        # the next answer must be cheaper: fewer placed contacts, or fewer of the cost options
-        set terms [expr {$cost eq "" ? $placed : [lmap option $cost {viamap::symbol o $option}]}]
-        set count 0
-        foreach symbol $terms {
-            incr count [expr {[dict get $found [string trim $symbol |]] eq "true"}]
-        }
-        {*}$send $z3 $log "(assert (< [viamap::count $terms] $count))"
     }
-    close $z3
+    if {$z3 ne ""} {
+        close $z3
+    }
     close $log
     if {$best eq ""} {
         return [dict create status unsat rounds $rounds]
     }
-    return [viamap::answer $base $targets $models $best $rounds]
+    set result [viamap::answer $base $targets $models $best $rounds]
+    dict set result costs [lmap cost $costs {dict get $best [string trim $cost |]}]
+    return $result
+}
+
+proc viamap::send {z3 log text} {
+    puts $z3 $text
+    puts $log $text
+}
+
+# An objective as weighted terms: contacts (each placed contact 1), {options NAME ...} (each named option that is
+# on 1), or signal (the diffusion area of each conductor on a net that is no rail, in 0.0001 um2).
+proc viamap::objective_terms {base models objective} {
+    set terms {}
+    switch -- [lindex $objective 0] {
+        contacts {
+            foreach model $models {
+                foreach symbol [dict get $model placed] {
+                    lappend terms 1 $symbol
+                }
+            }
+        }
+        options {
+            foreach option [lrange $objective 1 end] {
+                if {![dict exists $base options $option]} {
+                    viamap::fail "the objective names the unknown option $option"
+                }
+                lappend terms 1 [viamap::symbol o $option]
+            }
+        }
+        signal {
+            set tag 0
+            foreach model $models {
+                incr tag
+                set vpwr [dict get $model index VPWR]
+                set vgnd [dict get $model index VGND]
+                dict for {name conductor} [dict get $base conductors] {
+                    if {![dict exists $conductor area]} {
+                        continue
+                    }
+                    set n [viamap::symbol t$tag n $name]
+                    lappend terms [expr {round([dict get $conductor area] * 10000)}] "(and (> $n 0) (not (= $n $vpwr)) (not (= $n $vgnd)))"
+                }
+            }
+        }
+        default {
+            viamap::fail "unknown objective '[lindex $objective 0]'"
+        }
+    }
+    return $terms
+}
+
+proc viamap::weighted {terms} {
+    if {![llength $terms]} {
+        return 0
+    }
+    set parts [lmap {weight term} $terms {string cat "(ite " $term " " $weight " 0)"}]
+    return [expr {[llength $parts] == 1 ? [lindex $parts 0] : "(+ [join $parts])"}]
 }
 
 # the constraints that a split net in this answer must be joined across one of its splits
@@ -901,6 +1042,16 @@ proc viamap::answer {base targets models found rounds} {
 
 # The base with its options decided: what is absent is dropped, and what is present stays for good.
 proc viamap::freeze {base chosen} {
+    dict for {option value} $chosen {
+        if {![dict exists $base options $option]} {
+            viamap::fail "the choice names the unknown option $option"
+        }
+    }
+    foreach option [dict keys [dict get $base options]] {
+        if {![dict exists $chosen $option]} {
+            viamap::fail "the choice leaves the option $option undecided"
+        }
+    }
     set on [dict create]
     dict for {option value} $chosen {
         if {$value} {

@@ -5,11 +5,13 @@ import sys
 
 import klayout.db as db
 
-# A configuration may add only poly licons and mcons, so every other mask must equal the base's. Licons off
-# poly (on diffusion and tap) belong to the base and are compared. Label and pin purposes carry no mask. The
-# named layers must be drawn in every file, so that an empty file can't pass.
+# A configuration may add only poly licons and mcons, so every other mask must equal the base's. A licon is a
+# poly licon only where it lies wholly on poly; every other licon (on diffusion, tap or field, or across a poly
+# edge) is compared. Label and pin purposes carry no mask. The named layers must be drawn in every file, so
+# that an empty file can't pass.
 LICON = (66, 44)
 POLY = (66, 20)
+OFF_POLY = ("licon not wholly on poly",)
 CONFIGURABLE = {LICON: "licon", (67, 44): "mcon"}
 NON_MASK_PURPOSES = {5: "label", 16: "pin"}
 REQUIRED = {(65, 20): "diff", (66, 20): "poly", (67, 20): "li1", (68, 20): "met1"}
@@ -43,7 +45,7 @@ def read(path):
         if not region.is_empty():
             regions[key] = region
     if LICON in regions:
-        regions[("licon off poly",)] = regions[LICON].not_overlapping(regions.get(POLY, db.Region()))
+        regions[OFF_POLY] = regions[LICON].not_inside(regions.get(POLY, db.Region()))
     for key, name in REQUIRED.items():
         if key not in regions:
             raise InputError(f"{path} draws no {name} ({key[0]}/{key[1]})")

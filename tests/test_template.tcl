@@ -7,13 +7,15 @@ proc template_scratch {name} {
     return [file join $folder $name]
 }
 
-# a copy of the kit's tech file with one edit: a regsub pattern and its replacement
-proc edited_tech {name pattern replacement} {
+# a copy of the kit's tech file with some edits, each a regsub pattern and its replacement
+proc edited_tech {name args} {
     set handle [open [zr::tech_path sky130A]]
     set text [read $handle]
     close $handle
-    if {![regsub -all -line $pattern $text $replacement text]} {
-        error "the edit $pattern found nothing in the tech file"
+    foreach {pattern replacement} $args {
+        if {![regsub -all -line $pattern $text $replacement text]} {
+            error "the edit $pattern found nothing in the tech file"
+        }
     }
     set path [template_scratch $name]
     set handle [open $path w]
@@ -53,14 +55,15 @@ case template/tap_rule_from_kit {
     expect {$zr::tap_pitch_sites == 65}
 }
 
-# reach / (site / 2) rounded down: 15.0 um covers 65.2 half-sites
+# reach / (site / 2) rounded down: 15.0 um covers 65.2 half-sites, and 0.23 um is the least that covers one
 case template/tap_pitch_limits {
     expect {[zr::tap_pitch 15.0 0.46] == 65}
     expect {[zr::tap_pitch 14.95 0.46] == 65}
     expect {[zr::tap_pitch 14.945 0.46] == 64}
     expect {[zr::tap_pitch 15.18 0.46] == 66}
     expect {[zr::tap_pitch 15.175 0.46] == 65}
-    expect_error "*covers no site*" { zr::tap_pitch 0.2 0.46 }
+    expect_error "*a reach of 0.225 um covers no site of 0.46 um*" { zr::tap_pitch 0.225 0.46 }
+    expect {[zr::tap_pitch 0.23 0.46] == 1}
     expect_error "*positive*" { zr::tap_pitch 15.0 0 }
 }
 
@@ -90,9 +93,24 @@ case template/tech_text_disagrees {
     expect_error "*disagree.tech*LU.2 says 15.1 um*grows 14.915 um*" { zr::read_tap_rule $path }
 }
 
+# a reach layer one step of 0.1 um longer than its text
+case template/tech_reach_disagrees {
+    set path [edited_tech reach_disagrees.tech {^ grow 945$} { grow 1045}]
+    expect_error "*reach_disagrees.tech*LU.3 says 15.0 um, but its reach layer grows 15.015 um*" { zr::read_tap_rule $path }
+}
+
+# Each rule agrees with its own text, but one reaches 1 nm farther than the other, in both orders. Both 1 nm
+# farther is one rule again.
 case template/tech_reach_unequal {
-    set path [edited_tech unequal.tech {^ grow 945$} { grow 1045}]
-    expect_error "*unequal.tech*LU.3 says 15.0 um*" { zr::read_tap_rule $path }
+    set path [edited_tech lu3_farther.tech {^ grow 945$} { grow 946} {must be < 15\.0um \(LU\.3\)} {must be < 15.001um (LU.3)}]
+    expect_error "*lu3_farther.tech: LU.2 reaches 15000 nm and LU.3 15001 nm; the template needs one tap rule" { zr::read_tap_rule $path }
+
+    set path [edited_tech lu2_farther.tech {^ grow 635$} { grow 636} {must be < 15\.0um \(LU\.2\)} {must be < 15.001um (LU.2)}]
+    expect_error "*lu2_farther.tech: LU.2 reaches 15001 nm and LU.3 15000 nm; the template needs one tap rule" { zr::read_tap_rule $path }
+
+    set path [edited_tech both_farther.tech {^ grow 945$} { grow 946} {must be < 15\.0um \(LU\.3\)} {must be < 15.001um (LU.3)} \
+                  {^ grow 635$} { grow 636} {must be < 15\.0um \(LU\.2\)} {must be < 15.001um (LU.2)}]
+    expect {[zr::read_tap_rule $path] == 15.001}
 }
 
 case template/tech_not_there {
@@ -127,6 +145,8 @@ case template/gmin_shared_with_signoff {
 case template/gmin_reader_limits {
     expect {[toml_gmin {options = "gmin=1e-15"}] == 1e-15}
     expect {[toml_gmin {options = "reltol=1e-4 gmin=2e-15"}] != 1e-15}
+    expect {[toml_gmin {options = "reltol=1e-4 gmin=1e-18"}] == 1e-18}
+    expect {[toml_gmin {options = "gmin=1e-18 reltol=1e-4"}] == 1e-18}
     expect_error "*no gmin*" { toml_gmin {options = "reltol=1e-4"} }
     expect_error "*no gmin*" { toml_gmin {options = "gmin=1e-1x5"} }
     expect_error "*no single options*" { toml_gmin "options = \"gmin=1e-15\"\noptions = \"gmin=1e-12\"" }

@@ -33,17 +33,17 @@ proc viamap_test::solve {base targets {minimize 1}} {
     return [viamap::solve $base $targets $scratch $minimize]
 }
 
-# the chosen base of the study, with all its options still open
+# the chosen base of the study (the one that fabric/zr_base.tcl was frozen from), with all its options still open
 proc viamap_test::chosen_base {} {
+    set name [string trim [dict get [viamap::read_description [file join fabric zr_base.tcl]] name]]
     set handle [open [file join fabric bases.tcl]]
     set bases [read $handle]
     close $handle
-    dict for {name entry} $bases {
-        if {[dict exists $entry chosen] && [dict get $entry chosen]} {
-            return [viamap::check_description [family::[dict get $entry family] $name [dict get $entry spec]] "base $name"]
-        }
+    if {![dict exists $bases $name]} {
+        error "fabric/bases.tcl has no base $name"
     }
-    error "fabric/bases.tcl marks no base as chosen"
+    set entry [dict get $bases $name]
+    return [viamap::check_description [family::[dict get $entry family] $name [dict get $entry spec]] "base $name"]
 }
 
 proc viamap_test::columns {base} {
@@ -107,6 +107,18 @@ case viamap/rail_or_signal_tied_each_alone {
 case viamap/rail_or_signal_exclusive {
     set result [viamap_test::solve [viamap_test::exclusive_base [viamap_test::chosen_base]] [viamap_test::functions] 0]
     expect {[dict get $result status] eq "unsat"}
+}
+
+# The tool keeps a netlist's order of series devices. OAI21 with its parallel nfets at VGND, as the kit's
+# o21ai_1, is the dual of the AOI21 that the base takes, and fits the chosen base with its options open; with
+# the parallel nfets at Y it does not.
+case viamap/oai21_order {
+    set base [viamap_test::chosen_base]
+    foreach {order expected} {pair_at_rail sat pair_at_y unsat} {
+        set target [viamap::read_netlist [file join fabric functions oai21.$order.spice]]
+        set result [viamap::solve $base [list $target] [scratch viamap oai21_$order] 0]
+        expect {[dict get $result status] eq $expected} "oai21 with the $order order: [dict get $result status]"
+    }
 }
 
 # a small base with a known answer
@@ -240,6 +252,70 @@ case viamap/netlist_port_case {
 case viamap/netlist_output_rail {
     expect_error "viamap: *output_rail.spice*vgnd*" {
         viamap::read_netlist [viamap_test::case_file output_rail.spice]
+    }
+}
+
+# netlists that are refused
+
+case viamap/netlist_two_subckt {
+    expect_error "viamap: *two_subckt.spice holds more than one .subckt" {
+        viamap::read_netlist [viamap_test::case_file two_subckt.spice]
+    }
+}
+
+case viamap/netlist_no_subckt {
+    expect_error "viamap: *no_subckt.spice holds no .subckt" {
+        viamap::read_netlist [viamap_test::case_file no_subckt.spice]
+    }
+    expect_error "viamap: empty text holds no .subckt" {viamap::parse_netlist "" "empty text"}
+}
+
+# An X line is read as a MOS device, so its model must name an nfet or a pfet.
+case viamap/netlist_resistor_x {
+    expect_error "viamap: *resistor_x.spice: XR is a sky130_fd_pr__res_generic_po, which is no MOS device" {
+        viamap::read_netlist [viamap_test::case_file resistor_x.spice]
+    }
+}
+
+# A line that starts with neither X, M nor a dot is no device the reader knows.
+case viamap/netlist_resistor_r {
+    expect_error "viamap: *resistor_r.spice: an unparsed line: R1 Y VGND sky130_fd_pr__res_generic_po w=0.33 l=1" {
+        viamap::read_netlist [viamap_test::case_file resistor_r.spice]
+    }
+}
+
+case viamap/netlist_few_fields {
+    expect_error "viamap: *few_fields.spice: a device line with too few fields: XN Y A VGND sky130_fd_pr__special_nfet_01v8" {
+        viamap::read_netlist [viamap_test::case_file few_fields.spice]
+    }
+}
+
+# the same line with its w and l, which make up the count of fields without being terminals
+case viamap/netlist_few_fields_sized {
+    expect_error "viamap: *few_fields_sized.spice: a device line with too few fields: XN Y A VGND *" {
+        viamap::read_netlist [viamap_test::case_file few_fields_sized.spice]
+    }
+}
+
+# the inverter with one rail or well port taken off its .subckt line
+case viamap/netlist_missing_port {
+    set text [viamap::read_text [viamap_test::case_file inv_1.spice] netlist]
+    foreach port {VPWR VGND VPB VNB} {
+        set ports {A VGND VNB VPB VPWR Y}
+        set ports [lsearch -all -inline -not -exact $ports $port]
+        set cut [regsub -line {^\.subckt .*$} $text ".subckt zr_test_inv $ports"]
+        regexp -line {^\.subckt .*$} $cut line
+        expect {$port ni [lrange $line 2 end]} "$port still on '$line'"
+        expect_error "viamap: inv_1 without $port: zr_test_inv has no port $port" {
+            viamap::parse_netlist $cut "inv_1 without $port"
+        }
+    }
+}
+
+case viamap/netlist_missing_file {
+    set folder [scratch viamap netlist_missing_file]
+    expect_error "viamap: the netlist * is not there" {
+        viamap::read_netlist [file join $folder absent.spice]
     }
 }
 
@@ -402,4 +478,362 @@ case viamap/covered_both_orders {
         expect {[viamap::covered {0 0 2 1} [list $first $second]] == $whole} "$first then $second"
         expect {[viamap::covered {0 0 2 1} [list $second $first]] == $whole} "$second then $first"
     }
+}
+
+# options decided
+
+proc viamap_test::options_base {} {
+    return [viamap::read_description [viamap_test::case_file one_pair_options.tcl]]
+}
+
+proc viamap_test::choice {on} {
+    set chosen [dict create]
+    foreach option {pad tall level upper reach bridge line} {
+        dict set chosen $option [expr {$option in $on}]
+    }
+    return $chosen
+}
+
+# whether two dicts hold the same keys with the same values, in any order
+proc viamap_test::same {first second} {
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
+        return 0
+    }
+    dict for {key value} $first {
+        if {[dict get $second $key] ne $value} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# what every frozen base keeps or clears, whatever was chosen
+proc viamap_test::frozen_sections {base frozen} {
+    expect {[dict get $frozen name] eq [dict get $base name]}
+    expect {[dict get $frozen sites] eq [dict get $base sites]}
+    expect {[dict get $frozen diffusion] eq [dict get $base diffusion]} [dict get $frozen diffusion]
+    expect {[viamap_test::same [dict get $frozen devices] [dict get $base devices]]} [dict get $frozen devices]
+    expect {[dict get $frozen options] eq {}} [dict get $frozen options]
+    expect {[dict get $frozen rules] eq {}} [dict get $frozen rules]
+    foreach section {conductors links contacts} {
+        dict for {name entry} [dict get $frozen $section] {
+            expect {![dict exists $entry when]} "$name keeps its when"
+            expect {![dict exists $entry optional_rects]} "$name keeps its optional rectangles"
+        }
+    }
+    viamap::check_description $frozen "frozen base"
+}
+
+case viamap/freeze_all_off {
+    set base [viamap_test::options_base]
+    set frozen [viamap::freeze $base [viamap_test::choice {}]]
+    viamap_test::frozen_sections $base $frozen
+    set plain [viamap_test::one_pair]
+    expect {[lsort [dict keys [dict get $frozen conductors]]] eq [lsort [dict keys [dict get $plain conductors]]]} [dict keys [dict get $frozen conductors]]
+    dict for {name conductor} [dict get $plain conductors] {
+        if {$name eq "G1"} {
+            continue
+        }
+        expect {[viamap_test::same [dict get $frozen conductors $name] $conductor]} "$name is [dict get $frozen conductors $name]"
+    }
+    expect {[dict get $frozen conductors G1 rects] eq {{0.555 0.145 0.705 2.235}}} [dict get $frozen conductors G1 rects]
+    expect {[dict get $frozen links] eq {}} [dict get $frozen links]
+    expect {[lsort [dict keys [dict get $frozen contacts]]] eq [lsort [dict keys [dict get $plain contacts]]]} [dict keys [dict get $frozen contacts]]
+}
+
+# G1's pad is listed in rects as well as under its option, and stays once
+case viamap/freeze_all_on {
+    set base [viamap_test::options_base]
+    set frozen [viamap::freeze $base [viamap_test::choice {pad tall level upper reach bridge line}]]
+    viamap_test::frozen_sections $base $frozen
+    foreach section {conductors links contacts} {
+        expect {[lsort [dict keys [dict get $frozen $section]]] eq [lsort [dict keys [dict get $base $section]]]} "$section: [dict keys [dict get $frozen $section]]"
+    }
+    foreach name {L4 X1 X2} {
+        expect {[dict get $frozen conductors $name rects] eq [dict get $base conductors $name rects]} "$name: [dict get $frozen conductors $name]"
+    }
+    expect {[dict get $frozen conductors G1 rects] eq {{0.555 0.145 0.705 2.235} {0.495 1.015 0.765 1.285}}} [dict get $frozen conductors G1 rects]
+    expect {[dict get $frozen conductors L3 rects] eq {{0.485 0.435 0.775 1.945} {0.485 1.945 0.775 2.085}}} [dict get $frozen conductors L3 rects]
+    expect {[dict get $frozen links reach_line joins] eq {L4 L2}}
+    expect {[dict get $frozen contacts x1_line joins] eq {X1 L3}}
+}
+
+# Each entry dropped here is dropped for one cause only: its own option off (reach_line, x1_line, X2 with
+# level on and upper off) or an end conductor gone (upper_level, x2_line).
+case viamap/freeze_mixed {
+    set base [viamap_test::options_base]
+    set frozen [viamap::freeze $base [viamap_test::choice {pad level reach}]]
+    viamap_test::frozen_sections $base $frozen
+    set plain [viamap_test::one_pair]
+    expect {[lsort [dict keys [dict get $frozen conductors]]] eq [lsort [concat [dict keys [dict get $plain conductors]] L4 X1]]} [dict keys [dict get $frozen conductors]]
+    expect {[viamap_test::same [dict get $frozen conductors X1] {layer li1 kind level rects {{0.465 1.405 0.795 1.575}}}]} [dict get $frozen conductors X1]
+    expect {[viamap_test::same [dict get $frozen conductors L4] {layer met1 kind line rects {{1.265 0.435 1.380 1.945}}}]} [dict get $frozen conductors L4]
+    expect {[dict get $frozen conductors G1 rects] eq {{0.555 0.145 0.705 2.235} {0.495 1.015 0.765 1.285}}} [dict get $frozen conductors G1 rects]
+    expect {[dict get $frozen conductors L3 rects] eq {{0.485 0.435 0.775 1.945}}} [dict get $frozen conductors L3 rects]
+    expect {[dict keys [dict get $frozen links]] eq {level_pad}} [dict keys [dict get $frozen links]]
+    expect {[viamap_test::same [dict get $frozen links level_pad] {joins {X1 PAD} rects {{0.545 1.235 0.715 1.405}}}]} [dict get $frozen links level_pad]
+    expect {[lsort [dict keys [dict get $frozen contacts]]] eq [lsort [dict keys [dict get $plain contacts]]]} [dict keys [dict get $frozen contacts]]
+}
+
+# a misspelt option would otherwise count as off and drop every entry that needs level
+case viamap/freeze_unknown_option {
+    set base [viamap_test::options_base]
+    set chosen [viamap_test::choice {pad level reach}]
+    dict unset chosen level
+    dict set chosen levle 1
+    expect_error "viamap: *levle*" {viamap::freeze $base $chosen}
+}
+
+# least-cost answers
+
+# The inverter fits with Y on the left columns (P1, N1) or on the right ones (P2, N2). Each side's line contacts
+# need that side's option, and the columns carry the areas given.
+proc viamap_test::sided {areas} {
+    set base [viamap_test::one_pair]
+    dict set base name one_pair_sided
+    dict set base options [dict create left {} right {}]
+    foreach contact {p1_line n1_line} {
+        dict set base contacts $contact when left
+    }
+    foreach contact {p2_line n2_line} {
+        dict set base contacts $contact when right
+    }
+    dict for {column area} $areas {
+        dict set base conductors $column area $area
+    }
+    return [viamap::check_description $base "sided base"]
+}
+
+# Left is the cheaper side by signal area, 0.17 against 0.19 um2, though P1 alone is larger than P2.
+proc viamap_test::left_cheaper {} {
+    return {P1 0.12 N1 0.05 P2 0.10 N2 0.09}
+}
+
+proc viamap_test::right_cheaper {} {
+    return {P1 0.10 N1 0.09 P2 0.12 N2 0.05}
+}
+
+proc viamap_test::pick {name areas objectives {count 1}} {
+    set targets [lrepeat $count [viamap_test::inverter]]
+    return [viamap::solve [viamap_test::sided $areas] $targets [scratch viamap $name] 1 $objectives]
+}
+
+# the side that carries Y in each target of a sat answer
+proc viamap_test::sides {result} {
+    expect {[dict get $result status] eq "sat"} [dict get $result status]
+    set sides {}
+    foreach answer [dict get $result targets] {
+        set nets [dict get $answer nets]
+        set placements [lsort [dict get $answer placements]]
+        set on [lmap column {P1 N1 P2 N2} {dict get $nets $column}]
+        if {$on eq {Y Y VPWR VGND} && $placements eq {{MN XN 0} {MP XP 0}}} {
+            lappend sides left
+        } elseif {$on eq {VPWR VGND Y Y} && $placements eq {{MN XN 1} {MP XP 1}}} {
+            lappend sides right
+        } else {
+            error "Y on neither side: columns on $on, placements $placements"
+        }
+    }
+    return $sides
+}
+
+case viamap/objective_signal_left {
+    set result [viamap_test::pick objective_signal_left [viamap_test::left_cheaper] signal]
+    expect {[viamap_test::sides $result] eq {left}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {1700}} [dict get $result costs]
+}
+
+case viamap/objective_signal_right {
+    set result [viamap_test::pick objective_signal_right [viamap_test::right_cheaper] signal]
+    expect {[viamap_test::sides $result] eq {right}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {1700}} [dict get $result costs]
+}
+
+case viamap/objective_signal_two_targets {
+    set result [viamap_test::pick objective_signal_two_targets [viamap_test::right_cheaper] signal 2]
+    expect {[viamap_test::sides $result] eq {right right}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {3400}} [dict get $result costs]
+}
+
+case viamap/objective_options_left_off {
+    set result [viamap_test::pick objective_options_left_off [viamap_test::left_cheaper] {{options left}}]
+    expect {[viamap_test::sides $result] eq {right}} [viamap_test::sides $result]
+    expect {[dict get $result options left] == 0} [dict get $result options]
+    expect {[dict get $result costs] eq {0}} [dict get $result costs]
+}
+
+case viamap/objective_options_right_off {
+    set result [viamap_test::pick objective_options_right_off [viamap_test::right_cheaper] {{options right}}]
+    expect {[viamap_test::sides $result] eq {left}} [viamap_test::sides $result]
+    expect {[dict get $result options right] == 0} [dict get $result options]
+    expect {[dict get $result costs] eq {0}} [dict get $result costs]
+}
+
+# both sides place six contacts, so the signal area decides
+case viamap/objective_contacts_then_signal {
+    set result [viamap_test::pick objective_contacts_then_signal [viamap_test::left_cheaper] {contacts signal}]
+    expect {[viamap_test::sides $result] eq {left}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {6 1700}} [dict get $result costs]
+    expect {[dict get [lindex [dict get $result targets] 0] contacts] eq {gate_pad n1_line n2_rail p1_line p2_rail pad_line}} [dict get [lindex [dict get $result targets] 0] contacts]
+
+    set result [viamap_test::pick objective_contacts_then_signal [viamap_test::right_cheaper] {contacts signal}]
+    expect {[viamap_test::sides $result] eq {right}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {6 1700}} [dict get $result costs]
+    expect {[dict get [lindex [dict get $result targets] 0] contacts] eq {gate_pad n1_rail n2_line p1_rail p2_line pad_line}} [dict get [lindex [dict get $result targets] 0] contacts]
+}
+
+# the options objective and the signal area disagree, and the first objective decides
+case viamap/objective_order_first_decides {
+    set result [viamap_test::pick objective_order_options_first [viamap_test::left_cheaper] {{options left} signal}]
+    expect {[viamap_test::sides $result] eq {right}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {0 1900}} [dict get $result costs]
+
+    set result [viamap_test::pick objective_order_signal_first [viamap_test::left_cheaper] {signal {options left}}]
+    expect {[viamap_test::sides $result] eq {left}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {1700 1}} [dict get $result costs]
+}
+
+# either side needs one of left and right, so the first objective ties at 1 and the signal area decides
+case viamap/objective_order_tie_second_decides {
+    set result [viamap_test::pick objective_order_tie_left [viamap_test::left_cheaper] {{options left right} signal}]
+    expect {[viamap_test::sides $result] eq {left}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {1 1700}} [dict get $result costs]
+
+    set result [viamap_test::pick objective_order_tie_right [viamap_test::right_cheaper] {{options left right} signal}]
+    expect {[viamap_test::sides $result] eq {right}} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {1 1700}} [dict get $result costs]
+}
+
+case viamap/objective_unknown {
+    foreach objectives {wires {signal wires}} {
+        expect_error "viamap: unknown objective 'wires'" {
+            viamap_test::pick objective_unknown [viamap_test::left_cheaper] $objectives
+        }
+    }
+}
+
+case viamap/objective_unknown_option {
+    foreach objectives {{{options middle}} {contacts {options left middle}}} {
+        expect_error "viamap: the objective names the unknown option middle" {
+            viamap_test::pick objective_unknown_option [viamap_test::left_cheaper] $objectives
+        }
+    }
+}
+
+case viamap/objective_not_minimized {
+    set base [viamap_test::sided [viamap_test::left_cheaper]]
+    set result [viamap::solve $base [list [viamap_test::inverter]] [scratch viamap objective_not_minimized] 0 {signal {options left}}]
+    expect {[dict get $result status] eq "sat"} [dict get $result status]
+    expect {[dict get $result costs] eq {}} [dict get $result costs]
+}
+
+# contacts too close to place together
+
+# two contacts on the one-pair base in place of its own
+proc viamap_test::pair_conflicts {first second} {
+    set base [viamap_test::one_pair]
+    dict set base contacts [dict create \
+        first [dict create layer [lindex $first 0] joins {P1 L1} rect [lindex $first 1]] \
+        second [dict create layer [lindex $second 0] joins {P1 L1} rect [lindex $second 1]]]
+    return [viamap::conflicts $base]
+}
+
+# a 0.17 um square at the origin and another that many um right, left, above or below it
+proc viamap_test::apart {layer gap} {
+    set far [format %.3f [expr {0.17 + $gap}]]
+    set near [format %.3f [expr {-$gap}]]
+    set square [list $layer {0.000 0.000 0.170 0.170}]
+    set others [list \
+        [list $layer [list $far 0.000 [format %.3f [expr {$far + 0.17}]] 0.170]] \
+        [list $layer [list [format %.3f [expr {$near - 0.17}]] 0.000 $near 0.170]] \
+        [list $layer [list 0.000 $far 0.170 [format %.3f [expr {$far + 0.17}]]]] \
+        [list $layer [list 0.000 [format %.3f [expr {$near - 0.17}]] 0.170 $near]]]
+    return [list $square $others]
+}
+
+# gate_pad and pad_line share one square, as a licon and an mcon
+case viamap/conflicts_one_pair_none {
+    expect {[viamap::conflicts [viamap_test::one_pair]] eq {}} [viamap::conflicts [viamap_test::one_pair]]
+}
+
+case viamap/conflicts_mcon_space {
+    foreach {gap expected} {0.19 {} 0.185 {{first second}}} {
+        lassign [viamap_test::apart mcon $gap] first others
+        foreach second $others {
+            set found [viamap_test::pair_conflicts $first $second]
+            expect {$found eq $expected} "$gap um: $second gives '$found'"
+        }
+    }
+}
+
+case viamap/conflicts_licon_space {
+    foreach {gap expected} {0.17 {} 0.165 {{first second}}} {
+        lassign [viamap_test::apart licon $gap] first others
+        foreach second $others {
+            set found [viamap_test::pair_conflicts $first $second]
+            expect {$found eq $expected} "$gap um: $second gives '$found'"
+        }
+    }
+}
+
+case viamap/conflicts_layers_apart {
+    set found [viamap_test::pair_conflicts {mcon {0.000 0.000 0.170 0.170}} {licon {0.270 0.000 0.440 0.170}}]
+    expect {$found eq {}} $found
+    set found [viamap_test::pair_conflicts {licon {0.000 0.000 0.170 0.170}} {mcon {0.270 0.000 0.440 0.170}}]
+    expect {$found eq {}} $found
+}
+
+# Diagonal gaps are Euclidean. For mcons, 0.13 um each way is 0.184 um and conflicts although its sum is 0.26,
+# and 0.14 each way is 0.198 um and does not although each side is below 0.19. For licons, 0.12 um each way is
+# 0.1697 um and 0.121 is 0.1711.
+case viamap/conflicts_diagonal {
+    foreach {layer offset expected} {
+        mcon 0.300 {{first second}}
+        mcon 0.310 {}
+        licon 0.290 {{first second}}
+        licon 0.291 {}
+    } {
+        set found [viamap_test::pair_conflicts [list $layer {0.000 0.000 0.170 0.170}] [list $layer [list $offset $offset [format %.3f [expr {$offset + 0.17}]] [format %.3f [expr {$offset + 0.17}]]]]]
+        expect {$found eq $expected} "$layer at $offset: '$found'"
+    }
+}
+
+# pin points: a via1's met1 is 0.26 by 0.32 um either way round, and keeps 0.14 um from other conductors
+
+proc viamap_test::pin_base {branch_top side} {
+    set conductors [dict create \
+        L {layer met1 kind line pin 1 rects {{0.085 0.435 0.375 1.025}}} \
+        B [dict create layer met1 kind rail net VGND rects [list [list 0.085 0.0 0.375 $branch_top]]]]
+    if {$side ne ""} {
+        dict set conductors S [dict create layer met1 kind line pin 1 rects [list [list $side 0.435 [expr {$side + 0.29}] 1.945]]]
+    }
+    return [dict create conductors $conductors links {}]
+}
+
+case viamap/pin_point_branch_limit {
+    expect {[viamap::pin_point [viamap_test::pin_base 0.24 ""] L] eq {0.230 0.510}}
+    expect {[viamap::pin_point [viamap_test::pin_base 0.245 ""] L] eq {0.230 0.850}}
+}
+
+# the branch leaves room for the wide via only, the side line for the tall one only, and both together for neither
+case viamap/pin_point_either_way_round {
+    expect {[viamap::pin_point [viamap_test::pin_base 0.20 0.52] L] eq {0.230 0.510}}
+    expect {[viamap::pin_point [viamap_test::pin_base 0.24 0.53] L] eq {0.230 0.510}}
+    expect {[viamap::pin_point [viamap_test::pin_base 0.24 0.52] L] eq {0.230 0.850}}
+}
+
+case viamap/pin_point_own_link_is_no_neighbour {
+    set base [viamap_test::pin_base 0.245 ""]
+    dict set base conductors U {layer met1 kind line pin 1 rects {{0.085 1.215 0.375 1.945}}}
+    dict set base links whole {joins {L U} rects {{0.085 1.025 0.375 1.215}}}
+    expect {[viamap::pin_point $base L] eq {0.230 0.850}}
+    dict set base links whole joins {U B}
+    expect_error "*no track point inside L*" { viamap::pin_point $base L }
+}
+
+case viamap/pin_point_none {
+    set base [viamap_test::pin_base 0.24 ""]
+    dict set base conductors L rects {{0.085 0.435 0.375 0.535}}
+    expect_error "*no track point inside L*" { viamap::pin_point $base L }
+    expect_error "*M*not known*" { viamap::pin_point $base M }
 }

@@ -1,5 +1,6 @@
 # XOR acceptance of the configurations against the base block (fabric/xor.py)
 source tech/zr_template.tcl
+source fabric/viamap.tcl
 
 set xor_python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set xor_folder [file join build tests xor]
@@ -30,7 +31,8 @@ proc expect_exit {status output expected} {
     expect {$status == $expected} "exit $status, not $expected: $output"
 }
 
-set xor_mask_layers {{diff 65/20} {poly 66/20} {li1 67/20} {met1 68/20} {nsdm 93/44} {npc 95/20} {prBoundary 235/4}}
+set xor_mask_layers {{diff 65/20} {poly 66/20} {li1 67/20} {met1 68/20} {nsdm 93/44} {npc 95/20} {prBoundary 235/4}
+                     {licon not wholly on poly}}
 
 # every mask of the base compared and found empty, and neither contact layer nor pin or label among them
 proc expect_equal {configuration} {
@@ -112,6 +114,15 @@ case xor/licon_added_passes {
     expect_equal licon_added
 }
 
+# a licon wholly on the pad passes with an edge on the pad's edge, and fails one database unit further out
+case xor/licon_on_pad_edge_passes {
+    expect_equal licon_on_pad_edge
+}
+
+case xor/licon_past_pad_edge_fails {
+    expect_differs base licon_past_pad_edge "licon not wholly on poly" 0.028900 "(0.629, 1.080)"
+}
+
 case xor/mcon_added_passes {
     expect_equal mcon_added
 }
@@ -143,6 +154,15 @@ case xor/licon_added_on_field_fails {
     lassign [xor_run [xor_case base] [xor_case licon_on_field]] status output
     expect_exit $status $output 1
     expect_line $output {licon.* differs from the base}
+}
+
+# A licon across a poly edge touches poly but is not wholly on it, so it is compared like one on diffusion.
+case xor/licon_across_poly_onto_diff_fails {
+    expect_differs base licon_across_poly_onto_diff "licon not wholly on poly" 0.028900 "(0.760, 0.370)"
+}
+
+case xor/licon_across_poly_onto_field_fails {
+    expect_differs base licon_across_poly_onto_field "licon not wholly on poly" 0.028900 "(1.140, 1.080)"
 }
 
 case xor/missing_file {
@@ -188,32 +208,54 @@ case xor/second_configuration_differs {
 }
 
 # The built cells must be there, because the unit tests run after the views are built.
-case xor/real_cells {
-    foreach cell {zr_base zr_inv_2} {
+proc xor_built {cells} {
+    foreach cell $cells {
         if {![file exists build/gds/$cell.gds]} {
             error "build/gds/$cell.gds is not there: build it with make views"
         }
     }
-    lassign [xor_run build/gds/zr_base.gds build/gds/zr_inv_2.gds] status output
-    expect_exit $status $output 0
-    expect_line $output {^build/gds/zr_inv_2\.gds: empty on \d+ layers \(.*\)$}
-    foreach layer {{diff 65/20} {poly 66/20} {li1 67/20} {met1 68/20}} {
-        expect {[regexp -line "^build/gds/zr_inv_2\\.gds: empty on .*\\y$layer\\y" $output]} "$layer not compared: $output"
-    }
-    expect_line $output {^xor: 1 configurations equal build/gds/zr_base\.gds on every mask}
 }
 
-# The specification's planted fault on the built inv_2: the lone gate's pad 5 nm lower. Only the pad's
-# overhang beside the 0.18 um gate line is new, (0.27 - 0.18) x 0.005 = 0.00045 um2.
-case xor/real_cell_poly_moved {
-    if {![file exists build/gds/zr_inv_2.gds]} {
-        error "build/gds/zr_inv_2.gds is not there: build it with make views"
+# every configuration of the frozen base against zr_base
+case xor/real_cells {
+    set description [viamap::read_description fabric/zr_base.tcl]
+    set configurations [dict keys [dict get [dict merge {configurations {}} $description] configurations]]
+    expect {[llength $configurations] > 0} "fabric/zr_base.tcl names no configuration"
+    xor_built [list zr_base {*}$configurations]
+
+    lassign [xor_run build/gds/zr_base.gds {*}[lmap cell $configurations {format build/gds/%s.gds $cell}]] status output
+    expect_exit $status $output 0
+    foreach cell $configurations {
+        expect_line $output "^build/gds/$cell\\.gds: empty on \\d+ layers \\(.*\\)\$"
+        foreach layer {{diff 65/20} {poly 66/20} {li1 67/20} {met1 68/20} {npc 95/20} {licon not wholly on poly}} {
+            expect {[regexp -line "^build/gds/$cell\\.gds: empty on .*\\y$layer\\y" $output]} "$cell: $layer not compared: $output"
+        }
     }
-    exec $xor_python tests/cases/xor/make_cases.py $xor_folder build/gds/zr_inv_2.gds 2>@1
+    expect_line $output "^xor: [llength $configurations] configurations equal build/gds/zr_base\\.gds on every mask"
+}
+
+# The lowest pad of G1 on the built inv_2 reaches one grid step lower, by a poly box under it. The nfet's poly
+# is drawn at L = zr::nfet_l (0.17 um), centred on the gate line, so only the pad's overhang beside it is new,
+# over (pad width - L) x 0.005 um2.
+case xor/real_cell_poly_moved {
+    xor_built {zr_base zr_inv_2}
+    set description [viamap::read_description fabric/zr_base.tcl]
+    expect {[dict get $description conductors G1 kind] eq "gate"} "G1 is no gate"
+    set rects [dict get $description conductors G1 rects]
+    expect {[llength $rects] >= 2} "G1 has no pad: $rects"
+
+    lassign [lindex $rects 0] line_left - line_right -
+    lassign [lindex [lsort -real -index 1 [lrange $rects 1 end]] 0] left bottom right top
+    set nfet_left [expr {([zr::nm $line_left] + [zr::nm $line_right] - [zr::nm $zr::nfet_l]) / 2}]
+    set nfet_right [expr {$nfet_left + [zr::nm $zr::nfet_l]}]
+    expect {[zr::nm $left] < $nfet_left && [zr::nm $right] > $nfet_right} "G1's pad $left..$right does not overhang the nfet's poly"
+    set below [format %.3f [expr {([zr::nm $bottom] - [zr::nm $zr::grid]) / 1000.0}]]
+
+    exec $xor_python tests/cases/xor/make_cases.py $xor_folder build/gds/zr_inv_2.gds $left $below $right $bottom 2>@1
     lassign [xor_run build/gds/zr_base.gds [xor_case zr_inv_2_poly_moved]] status output
     expect_exit $status $output 1
-    # only the pad's overhang beside the nfet's gate, which is already poly at that height, is new
-    set area [format %.6f [expr {(0.27 - $zr::nfet_l) * 0.005}]]
-    expect_line $output "^build/tests/xor/zr_inv_2_poly_moved\\.gds: poly 66/20 differs from the base over [string map {. \\.} $area] um2, first at \\(0\\.500, 0\\.740\\)\$"
+    set area [format %.6f [expr {([zr::nm $right] - [zr::nm $left] - [zr::nm $zr::nfet_l]) * [zr::nm $zr::grid] / 1e6}]]
+    set at [format "(%.3f, %s)" $left $below]
+    expect_line $output "^build/tests/xor/zr_inv_2_poly_moved\\.gds: [string map {( \\( ) \\) . \\.} "poly 66/20 differs from the base over $area um2, first at $at"]\$"
     expect {[llength [regexp -all -inline -line {differs from the base} $output]] == 1} $output
 }

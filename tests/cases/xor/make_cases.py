@@ -1,4 +1,4 @@
-# small GDS inputs for tests/test_xor.tcl: make_cases.py FOLDER [CELL.gds]
+# small GDS inputs for tests/test_xor.tcl: make_cases.py FOLDER [CELL.gds X1 Y1 X2 Y2]
 
 import os
 import sys
@@ -20,11 +20,11 @@ NPC = (95, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
-# a two-gate block, rectangles in um
+# a two-gate block, the first gate with a pad for its licons, rectangles in um
 BASE = {
     PR_BOUNDARY: [(0.0, 0.0, 2.76, 2.38)],
     DIFF: [(0.2, 0.3, 2.56, 0.66), (0.2, 1.7, 2.56, 2.06)],
-    POLY: [(0.69, 0.145, 0.84, 2.235), (1.15, 0.145, 1.3, 2.235)],
+    POLY: [(0.69, 0.145, 0.84, 2.235), (1.15, 0.145, 1.3, 2.235), (0.63, 1.0, 0.9, 1.33)],
     LICON: [(0.205, 0.37, 0.375, 0.54), (0.205, 1.84, 0.375, 2.01)],
     LI1: [(0.205, 0.285, 0.375, 2.095), (0.62, 1.0, 1.37, 1.33)],
     MET1: [(0.0, -0.24, 2.76, 0.24), (0.0, 2.14, 2.76, 2.62)],
@@ -66,8 +66,8 @@ def write(folder, name, layout):
 
 
 def moved_poly(bottom):
-    first, second = BASE[POLY]
-    return rectangles({POLY: [(first[0], bottom, first[2], first[3]), second]})
+    first, *others = BASE[POLY]
+    return rectangles({POLY: [(first[0], bottom, first[2], first[3])] + others})
 
 
 def cases(folder):
@@ -96,8 +96,14 @@ def cases(folder):
     labels = {MET1_LABEL: BASE_LABELS[MET1_LABEL] + [("VPWR", 1.0, 2.38)]}
     write(folder, "label_added", layout_of(added(MET1_LABEL, (0.9, 2.3, 1.1, 2.46)), labels=labels))
 
+    # a licon on the pad with its left edge on the pad's, and one database unit further left
+    write(folder, "licon_on_pad_edge", layout_of(added(LICON, (0.63, 1.08, 0.8, 1.25))))
+    write(folder, "licon_past_pad_edge", layout_of(added(LICON, (0.629, 1.08, 0.799, 1.25))))
+
     write(folder, "licon_on_diff", layout_of(added(LICON, (1.465, 0.37, 1.635, 0.54))))
     write(folder, "licon_on_field", layout_of(added(LICON, (1.6, 1.0, 1.77, 1.17))))
+    write(folder, "licon_across_poly_onto_diff", layout_of(added(LICON, (0.76, 0.37, 0.93, 0.54))))
+    write(folder, "licon_across_poly_onto_field", layout_of(added(LICON, (1.14, 1.08, 1.31, 1.25))))
 
     # a source or drain contact of the base taken away
     write(folder, "licon_removed", layout_of(rectangles({LICON: BASE[LICON][:1]})))
@@ -124,21 +130,21 @@ def cases(folder):
     write(folder, "fine_dbu", layout_of(BASE, dbu=0.0005))
 
 
-# the planted fault of the specification on a built cell: a poly box 5 nm below the lone gate's pad
-def real_poly_moved(folder, path):
+# a built cell with one poly box added, in um
+def real_poly_moved(folder, path, box):
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cells()[0]
-    top.shapes(layout.layer(*POLY)).insert(db.DBox(0.500, 0.740, 0.770, 0.745))
+    top.shapes(layout.layer(*POLY)).insert(db.DBox(*box))
     name = os.path.splitext(os.path.basename(path))[0]
     layout.write(os.path.join(folder, name + "_poly_moved.gds"))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
-        sys.exit("usage: make_cases.py FOLDER [CELL.gds]")
+    if len(sys.argv) not in (2, 7):
+        sys.exit("usage: make_cases.py FOLDER [CELL.gds X1 Y1 X2 Y2]")
     os.makedirs(sys.argv[1], exist_ok=True)
-    if len(sys.argv) == 3:
-        real_poly_moved(sys.argv[1], sys.argv[2])
+    if len(sys.argv) == 7:
+        real_poly_moved(sys.argv[1], sys.argv[2], [float(value) for value in sys.argv[3:]])
     else:
         cases(sys.argv[1])

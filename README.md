@@ -43,7 +43,7 @@ a row.
 |---|---|
 | `tech/` | the row template and the site LEF's generator |
 | `layout/` | Magic Tcl procs; `layout/cells/` holds one source per cell |
-| `fabric/` | the via-map tool, the studied bases, the frozen base description and the XOR acceptance |
+| `fabric/` | the via-map tool, the studied bases, the netlists of further functions that the study tries on the base (`fabric/functions/`), the frozen base description and the XOR acceptance |
 | `cells/` | schematics (written from the circuit) and Verilog models (generated from the typical Liberty, but for `zr_base` and `zr_tap_1`) |
 | `lef/` | committed LEF, equal to the rebuilt copies (`make update-views` refreshes them) |
 | `lib/` | Liberty, one library a cell and corner, written by the characteriser and equal to the rebuilt copies |

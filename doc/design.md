@@ -31,12 +31,12 @@ and psdm.2 errors.
 |---|---|---|---|
 | `zr_tap_1` | 1 | N tap to VPWR, P tap to VGND | none |
 | `zr_tiehi_1`, `zr_tielo_1` | 3 | HI = 1, LO = 0 | two, W = 0.42 um, L = 0.15 um, regular models |
-| `zr_base` | 7 | none (every node but the rails floats) | three pairs |
-| `zr_inv_2` | 7 | Y = !A | two pairs in parallel, one dummy pair |
-| `zr_buf_1` | 7 | X = A | two inverters in series, one dummy pair |
-| `zr_nand2_1` | 7 | Y = !(A & B) | two pairs, one dummy pair |
-| `zr_nor2_1` | 7 | Y = !(A \| B) | two pairs, one dummy pair |
-| `zr_aoi21_1` | 7 | Y = !((A1 & A2) \| B1) | three pairs |
+| `zr_base` | 9 | none (every node but the rails floats) | four pairs |
+| `zr_inv_2` | 9 | Y = !A | two pairs in parallel, two dummy pairs |
+| `zr_buf_1` | 9 | X = A | two inverters in series, two dummy pairs |
+| `zr_nand2_1` | 9 | Y = !(A & B) | two pairs, two dummy pairs |
+| `zr_nor2_1` | 9 | Y = !(A \| B) | two pairs, two dummy pairs |
+| `zr_aoi21_1` | 9 | Y = !((A1 & A2) \| B1) | three pairs, one dummy pair |
 
 The logic devices are the special models at W = 0.36 um, with L = 0.17 um for the nfet and 0.15 um for the hvt
 pfet, as the length study chose. The study first chose 0.18 um for the nfet, the end of its model bin, but in
@@ -46,66 +46,107 @@ grid, so 0.175 um can't be drawn and 0.17 um is the longest length left.
 
 ## The base block
 
-The architecture plans a six-site base of four pairs at a 0.46 um contacted pitch. The via-map study showed
-that neither six-site base it described can realise the five functions with reachable pins, so the base was
-changed. The study gives the verdict of every base it tried, and the design review table gives the review of
-the change.
+The base is the architecture's template of four P/N pairs under six met1 lines. The architecture first planned
+it as six sites at a 0.46 um contacted pitch, and the via-map study showed that no base at that pitch realises
+more than INV_2, so the pitch is 0.69 um. The library was first built on a three-pair, seven-site base
+(`islands7` in the study), which realises the five functions but is not the template. The study now tries the
+four-pair, six-line bases of the family and takes the smallest that realises all five functions on one choice
+of its options. The design review table gives the review of both changes.
 
-The built base is seven sites wide (3.22 um, 7.6636 um2). Its three pairs stand at a 0.69 um contacted pitch. A
-lone pair (gate at x = 0.635 um) stands beside a strip of two pairs that share their middle column (gates at
-1.895 and 2.585 um). The five source and drain columns sit at x = 0.29, 0.98, 1.55, 2.24 and 2.93 um.
+The built base (`lone3`) is nine sites wide (4.14 um, 9.8532 um2). Its four pairs stand at a 0.69 um contacted
+pitch. A lone pair (gate at x = 0.69 um) stands beside a strip of three pairs that share their inner columns
+(gates at 2.07, 2.76 and 3.45 um). The six source and drain columns sit at x = 0.345, 1.035, 1.725, 2.415, 3.105
+and 3.795 um, each under its own met1 line.
 
 | Part | Fixed in the base |
 |---|---|
 | Diffusion and poly | two islands in each device row (the lone pair and the strip), each gate joined across the middle, a poly pad on every gate |
 | li1 | a column over each source and drain with its licon, and pieces on two levels (0.825 to 0.995 um and 1.245 to 1.415 um) |
-| met1 | the rails with a branch over each column end, and a line over each column split into a lower and an upper part |
+| met1 | the rails with a branch over each column end, and a line over each column, whole or split into a lower and an upper part |
 | npc | one rectangle over all the licon sites of each gate |
 
-A configuration adds only poly licons and mcons, chosen from 36 sites. Each column reaches its rail through
+A configuration adds only poly licons and mcons, chosen from 42 sites. Each column reaches its rail through
 an mcon on the rail's branch, and its line through an mcon at the line's end. A gate reaches a li1 level
 through a poly licon on its pad, and a level reaches a line through an mcon. The met1 lines over the columns
 are the pins, each covering a met2 track 0.03 um inside its edges, so that a router can land on a pin's own
-line rather than on a li1 point beside another line. No block has been routed with these cells yet.
+line rather than on a li1 point beside another line. The study gives each pin the lowest track point where a
+via1 and its met1 keep 0.14 um from the rails' branches and the other lines, which is y = 0.85 um on a lower
+line, because a via1 at y = 0.51 um would bring its met1 within 0.085 um of the rail branch under the line. No
+block has been routed with these cells yet.
 
-The lines are 0.29 um wide, or 0.40 um where a met2 track lies beside the column, so that every mcon has
-0.06 um of met1 on two opposite sides. A gate's li1 piece that has a licon site reaches 0.08 um past the licon
-on two opposite sides, either through its joins to both neighbours or by standing 0.08 um taller than its
-level. The pieces, joins and taller pieces were chosen by the via-map tool together with the five via maps, and
-the tool checks the frozen base for the li1 and met1 enclosure of every contact site and the spacing between
-its conductors.
+The lines are 0.29 um wide, and every column lies 0.115 um from a met2 track, so each line covers its track
+with 0.03 um to spare. A gate's li1 piece that has a licon site reaches 0.08 um past the licon on two opposite
+sides, either through its joins to both neighbours or by standing 0.08 um taller than its level. The pieces,
+joins and taller pieces were chosen by the via-map tool together with the five via maps, and the tool checks
+the frozen base for the li1 and met1 enclosure of every contact site and the spacing between its conductors.
 
 Magic generates npc around each poly licon, so a configuration would otherwise change the npc mask too. The
 layout draws npc (as a mask hint) over all the licon sites of each gate in every configuration, and the XOR
 acceptance compares it.
 
+### Choosing the base
+
+Of the four-pair, six-line bases that realise all five functions, the study takes the one of fewest sites.
+Between bases of equal width it takes the one with the least diffusion on signal nets, because at
+ss_100C_1v60 the sleep leakage of these cells is mostly drain junction current, then the one with fewer li1
+options. Two nine-site bases realise all five, the lone pair beside a strip of three and its mirror image
+(`three_lone`), and both reach the same least signal diffusion (3.0024 um2 over the five configurations) and
+the same li1 options, so the one listed first is taken. A strip of four, and two strips of two, realise every
+function but AOI21. At eight sites a lone pair at 0.46 or 0.50 um beside a strip of three at 0.69 or 0.68 um
+realises each function alone, but NAND2 and AOI21 can't share one choice of options: leaving out either one
+lets the other four fit, and the two alone together are unsat. The same holds with the lines split into four
+parts, with li1 level 2 moved 0.14 um higher and with lines 0.30 um wide, which are the other options of the
+family that fit eight sites. No base of the family fits eight sites with both islands at 0.69 um, because a
+lone pair and a strip of three need 3.80 um of diffusion and spacing from side to side. The study's report
+gives every verdict and figure.
+
+The tool places each configuration on the frozen base with the least signal diffusion first and the fewest
+contacts second. A column between two gates is 0.52 um long at the nfets and 0.54 um at the pfets, an end
+column 0.405 and 0.415 um, all 0.36 um wide, and these areas agree with the AD and AS that Magic extracts.
+
+| Configuration | Diffusion on signal nets (um2) |
+|---|---|
+| `zr_inv_2` | 0.3816 |
+| `zr_buf_1` | 0.5904 |
+| `zr_nand2_1` | 0.5274 |
+| `zr_nor2_1` | 0.5310 |
+| `zr_aoi21_1` | 0.9720 |
+
 ### Cost of the change
 
-The seventh site makes every logic cell 7.6636 um2, 16.7% more than the six-site plan and 2.04 times the
-area of sky130_fd_sc_hd's inv_2, buf_1, nand2_1 and nor2_1 (1.53 times its a21oi_1), as `signoff run` prints
-in its goals. Three pairs take no four-pair function (such as an AOI22 or an INV_4) in one block, and the
-longer inner columns add junction area to every drain. The lines over the columns sit where the columns are,
-off the met2 tracks, so each is widened until a track lies 0.03 um inside it.
+Every logic cell is 9.8532 um2, 2.625 times the area of sky130_fd_sc_hd's inv_2, buf_1, nand2_1 and nor2_1 and
+1.969 times its a21oi_1, as `signoff run` prints in its goals. The three-pair base was 7.6636 um2, so the
+fourth pair and sixth line cost two sites. What they buy is a spare that takes more than the gate it replaces:
+on the frozen base, with contacts alone, it also realises BUF_2. With its options still open the base also
+realises NAND3, NOR3 and OAI21 (with its parallel nfets at VGND, as the kit's o21ai_1), but not AOI22, OAI22,
+AOI211 or OAI211 in any order of their series devices. The options chosen for the five library functions
+leave out NAND3, NOR3 and OAI21 (the study's table of further functions). The review of the change found that
+no choice of the options keeps NAND3 or NOR3 beside the five, nor OAI21 in that order.
 
 ### Unused pairs
 
-A function that needs fewer than three pairs leaves one pair as a dummy. Its gate is tied to VGND and its source
-and drain to their rails, so that it touches only rail columns. The N dummy has every terminal on VGND, and
-LVS drops it. The P dummy has its gate on VGND and source and drain on VPWR, and the schematics name it.
+A function that needs fewer than four pairs leaves the others as dummies. A dummy's gate is tied to VGND and
+its source and drain to their rails, so that it touches only rail columns and adds no junction on a signal
+net. The N device of a dummy has every terminal on VGND, and the P device its gate on VGND and its source and
+drain on VPWR. The schematics name every device, the dummies included, and LVS passes on them. The via-map
+tool states the same rule for every pair that a function leaves unused, so the study asks each base about the
+function alone, and a base with fewer pairs than a schematic can still be compared.
 
 ### Via-map tool
 
 `fabric/viamap.tcl` reads the base as data (conductors, contact sites, links, devices and the base's open
 options) and states, for each target netlist, the exact question of whether a set of contacts realises it, as
 an SMT problem for z3. A verdict of unsat is a proof for that base as described. `fabric/main.tcl` runs the
-study over the bases of `fabric/bases.tcl`, fixes the chosen base's options once for all five functions,
-finds each function's fewest contacts and writes `fabric/zr_base.tcl` and the study's report. The layout procs
+study over the bases of `fabric/bases.tcl`, each base in a process of its own, fixes the chosen base's options
+once for all five functions, places each function with its least signal diffusion and fewest contacts, and
+writes `fabric/zr_base.tcl` and the study's report. The layout procs
 in `layout/base.tcl` draw every cell of the base from that file.
 
 ### XOR acceptance
 
 `fabric/xor.py` compares each configuration against `zr_base` on every drawn layer except mcon and the poly
-licons. The licons on diffusion belong to the base and are compared. `make xor` runs it on the five
+licons. A licon counts as a poly licon only where it lies wholly on poly. Every other licon, on diffusion or
+straddling a poly edge, is compared. `make xor` runs it on the five
 configurations, and `make test` includes it. The fault `xor_poly_edge` moves one poly edge of `zr_inv_2` by
 5 nm, and the XOR must report it.
 
@@ -158,8 +199,9 @@ one of these views is rebuilt on each run and compared with the committed copy (
 The datasheets set each arc's delay beside the peer's at the same slew and load, read from the kit's own
 Liberty between its table points. Our cells are slower, because their devices are 0.36 um wide where the
 peers' are 0.42 to 1 um. In the datasheets of `make datasheets`, at tt_025C_1v80, an input slew of 0.1225 ns
-and each cell's typical load, the rise delay is 1.7 (`zr_inv_2`, `zr_buf_1`), 1.8 (`zr_nand2_1`), 2.0 to 2.4
-(`zr_nor2_1`) and 1.9 to 2.0 (`zr_aoi21_1`) times the peer's, and the fall delay 1.3 to 1.5 times. The peer's figures
+and each cell's typical load, the rise delay is 1.7 (`zr_inv_2`, `zr_buf_1`), 1.9 (`zr_nand2_1`), 2.0 to 2.3
+(`zr_nor2_1`) and 1.9 to 2.0 (`zr_aoi21_1`) times the peer's, and the fall delay 1.3 to 1.5 times, on the
+nine-site cells. The peer's figures
 are the kit's characterisation and ours come from our extracted netlists, so part of the gap may be one of
 method, which a run of our characteriser on the extracted peers would separate. That run has not been made.
 
@@ -176,10 +218,13 @@ difference between the current that VPWR and VPB deliver and the current that VG
 the round-off of its figures.
 
 At ss_100C_1v60 the leakage is mostly drain junction current, and `zr_nor2_1` is leakier than `nor2_1` in the
-state A = 0, B = 1 (2798 fA against 2368 fA, `signoff sim signoff/zr.toml leakage`). That row is on
-`signoff/pending`. At ff_n40C_1v95 both `zr_nand2_1` and `nand2_1` draw about 0.12 fA in the state A = 0,
-B = 0, and the margin of -0.0003 fA lies well inside the cell's balance of 0.09 fA, so that row is decided by
-round-off and is on `signoff/pending` too.
+state A = 0, B = 1 (2798 fA against 2368 fA, ratio 1.18, `signoff sim signoff/zr.toml leakage` on the nine-site
+cells). In that state Y and the node between the series pfets sit at 0 V, and their P diffusion (0.3438 um2,
+an end column and a column between two gates) is reverse biased to the nwell. The four-pair base gives the
+same areas as the three-pair one, because a column between two gates is 0.54 um long at the 0.69 um pitch
+wherever it stands, so the row stays on `signoff/pending`. At ff_n40C_1v95 `zr_nand2_1` and `nand2_1` both draw
+about 0.11 fA in the state A = 0, B = 0. The margin there is now +0.0049 fA and the row is met, but the
+margin lies well inside the cell's balance of 0.09 fA, so that row is decided by round-off.
 
 ## Faults planted so far
 

@@ -14,7 +14,7 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 1.707 | 1.619 | 1.775 |
+| A | input | 1.679 | 1.593 | 1.748 |
 | X | output |  |  |  |
 
 The Liberty gives no capacitance for X.
@@ -23,7 +23,7 @@ The Liberty gives no capacitance for X.
 
 | zr_buf_1 (um2) | sky130_fd_sc_hd__buf_1 (um2) | Ratio |
 |---|---|---|
-| 7.6636 | 3.7536 | 2.042 |
+| 9.8532 | 3.7536 | 2.625 |
 
 ## Leakage
 
@@ -31,19 +31,19 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 
 | Corner | A | zr_buf_1 (fA) | sky130_fd_sc_hd__buf_1 (fA) | Ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0 | 13.41 | 1528 | 0.00878 |
-| tt_025C_1v80 | 1 | 13.37 | 1528 | 0.00875 |
-| ss_100C_1v60 | 0 | 2781 | 4255 | 0.654 |
+| tt_025C_1v80 | 0 | 13.4 | 1528 | 0.00877 |
+| tt_025C_1v80 | 1 | 13.38 | 1528 | 0.00876 |
+| ss_100C_1v60 | 0 | 2782 | 4255 | 0.654 |
 | ss_100C_1v60 | 1 | 2782 | 4255 | 0.654 |
-| ff_n40C_1v95 | 0 | 1.044 | 4310 | 0.000242 |
-| ff_n40C_1v95 | 1 | 1.044 | 4310 | 0.000242 |
+| ff_n40C_1v95 | 0 | 1.051 | 4310 | 0.000244 |
+| ff_n40C_1v95 | 1 | 1.051 | 4310 | 0.000244 |
 
 The margin is the peer's current less ours, in the state where it is least.
 
 | Corner | Margin (fA) | In state (A) |
 |---|---|---|
 | tt_025C_1v80 | 1515 | 0 |
-| ss_100C_1v60 | 1473 | 1 |
+| ss_100C_1v60 | 1473 | 0 |
 | ff_n40C_1v95 | 4309 | 1 |
 
 ## Timing
@@ -54,9 +54,9 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A to X | positive unate | tt_025C_1v80 | 209.9 | 197.3 | 165.1 | 65.1 |
-| A to X | positive unate | ss_100C_1v60 | 409.4 | 360.3 | 339.0 | 130.6 |
-| A to X | positive unate | ff_n40C_1v95 | 129.8 | 137.4 | 103.9 | 43.2 |
+| A to X | positive unate | tt_025C_1v80 | 207.1 | 194.2 | 164.5 | 64.2 |
+| A to X | positive unate | ss_100C_1v60 | 403.4 | 353.3 | 337.6 | 128.5 |
+| A to X | positive unate | ff_n40C_1v95 | 128.0 | 135.6 | 103.6 | 42.7 |
 
 ### sky130_fd_sc_hd__buf_1
 

@@ -14,7 +14,7 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 3.002 | 2.833 | 3.142 |
+| A | input | 3.009 | 2.840 | 3.148 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.
@@ -23,7 +23,7 @@ The Liberty gives no capacitance for Y.
 
 | zr_inv_2 (um2) | sky130_fd_sc_hd__inv_2 (um2) | Ratio |
 |---|---|---|
-| 7.6636 | 3.7536 | 2.042 |
+| 9.8532 | 3.7536 | 2.625 |
 
 ## Leakage
 
@@ -31,20 +31,20 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 
 | Corner | A | zr_inv_2 (fA) | sky130_fd_sc_hd__inv_2 (fA) | Ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0 | 7.407 | 226.9 | 0.0326 |
-| tt_025C_1v80 | 1 | 18.36 | 3008 | 0.00611 |
+| tt_025C_1v80 | 0 | 7.296 | 226.8 | 0.0322 |
+| tt_025C_1v80 | 1 | 18.28 | 3008 | 0.00608 |
 | ss_100C_1v60 | 0 | 1351 | 6517 | 0.207 |
-| ss_100C_1v60 | 1 | 1604 | 1965 | 0.816 |
-| ff_n40C_1v95 | 0 | 1.315 | 6.291 | 0.209 |
-| ff_n40C_1v95 | 1 | 0.8909 | 9686 | 9.2e-05 |
+| ss_100C_1v60 | 1 | 1604 | 1966 | 0.816 |
+| ff_n40C_1v95 | 0 | 1.315 | 6.279 | 0.209 |
+| ff_n40C_1v95 | 1 | 0.8839 | 9686 | 9.13e-05 |
 
 The margin is the peer's current less ours, in the state where it is least.
 
 | Corner | Margin (fA) | In state (A) |
 |---|---|---|
 | tt_025C_1v80 | 219.5 | 0 |
-| ss_100C_1v60 | 361.4 | 1 |
-| ff_n40C_1v95 | 4.976 | 0 |
+| ss_100C_1v60 | 361.3 | 1 |
+| ff_n40C_1v95 | 4.964 | 0 |
 
 ## Timing
 
@@ -54,9 +54,9 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | negative unate | tt_025C_1v80 | 145.4 | 75.7 | 110.0 | 51.2 |
-| A to Y | negative unate | ss_100C_1v60 | 246.0 | 119.7 | 223.9 | 73.1 |
-| A to Y | negative unate | ff_n40C_1v95 | 107.2 | 48.0 | 75.7 | 45.4 |
+| A to Y | negative unate | tt_025C_1v80 | 144.9 | 75.5 | 109.4 | 51.1 |
+| A to Y | negative unate | ss_100C_1v60 | 244.9 | 119.3 | 222.7 | 72.8 |
+| A to Y | negative unate | ff_n40C_1v95 | 106.9 | 47.8 | 75.4 | 45.3 |
 
 ### sky130_fd_sc_hd__inv_2
 
