@@ -160,8 +160,9 @@ reviewer who had no part in it, from the issue's requirements, the architecture 
    * - R3. NOR2 (A, B) and AOI21 (A1, A2) put two inputs on one met2 track (x = 2.99 um), so one must leave
        downwards and the other upwards
      - medium
-     - None yet. The routed block will show whether it costs routability
-     - Not built yet (``test:shared_pin_track`` in ``signoff/pending``)
+     - The via-map tool now gives each port of a cell a met2 track of its own, as a constraint of every target,
+       and the nine-site base still realises all five functions under it (case C2 below)
+     - ``tests/test_viamap.tcl`` (viamap/pins_on_own_tracks) and ``tclsh fabric/main.tcl`` (the pin table)
    * - R4. L2's only met2 track (x = 1.15 um) puts a via1's met1 0.095 um from L3. No cell has a pin there
        beside another net today
      - low
@@ -216,17 +217,18 @@ small solver and ngspice runs of its own.
        rail branch under the line, where 0.14 um is needed, so the report named a point that no router can use
      - low
      - The pin point is the lowest track point where a via1 with its met1 (0.26 by 0.32 um either way round)
-       keeps 0.14 um from every other conductor of the base, which is y = 0.85 um on a lower line. The
-       inputs of zr_nand2_1, zr_nor2_1 and zr_aoi21_1 that share the met2 track at x = 2.99 um keep one access
-       point each
+       keeps 0.14 um from every other conductor of the base, which is y = 0.85 um on a lower line. The review
+       also found that the inputs of zr_nand2_1, zr_nor2_1 and zr_aoi21_1 shared the met2 track at x = 2.99 um,
+       each with one access point. The tool now gives each port of a cell a track of its own
      - ``tests/test_viamap.tcl`` (viamap/pin_point_branch_limit, viamap/pin_point_either_way_round,
-       viamap/pin_point_own_link_is_no_neighbour, viamap/pin_point_none). The shared track stays open
-       (``test:shared_pin_track`` in ``signoff/pending``)
+       viamap/pin_point_own_link_is_no_neighbour, viamap/pin_point_none, viamap/pins_on_own_tracks,
+       viamap/tracks_inside_limit)
    * - C3. The design document still put the zr_nand2_1 row at ff_n40C_1v95 on ``signoff/pending`` at -0.0003 fA,
-       where the nine-site cell meets it at +0.0049 fA
+       where the nine-site cell met it at +0.0049 fA
      - low
-     - The document gives the new margin and says that it lies inside the cell's balance of 0.09 fA, so the
-       row is met by round-off
+     - The document gives the margin of the cell as drawn and says that it lies inside the cell's balance of
+       0.09 fA. The via map that gives each port its own track reads -0.0021 fA, so the row is on
+       ``signoff/pending`` again, decided by round-off
      - ``signoff run`` (spec: leak_zr_nand2_1)
    * - C4. ``build/extracted/zr_base.spice`` was left from the three-pair base, because the build extracted only
        the cells that it characterises

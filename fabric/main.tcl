@@ -139,21 +139,44 @@ proc further_netlists {function} {
     return $paths
 }
 
-# a further function alone, in each of its orders, on the chosen base with its options open and on the frozen base
-proc further_job {folder function} {
-    set frozen [viamap::read_description [file join $folder frozen.tcl]]
-    set name [string trim [dict get $frozen name]]
+# A further function on the chosen base with its options open, in each of its orders, and where an order fits,
+# that order beside the five library functions on one choice of the options.
+proc spare_job {folder function} {
+    global functions
+    set name [string trim [lindex [split [read_text [file join $folder chosen]] \n] 0]]
     set open [describe [dict get [read_bases] $name] $name]
-    set result [dict create open {} frozen {}]
+    set five [lmap cell $functions {target $cell}]
+    set result [dict create open {} joint {}]
     foreach path [further_netlists $function] {
         set order [lindex [split [file rootname [file tail $path]] .] 1]
         set target [function_only [viamap::read_netlist $path]]
-        foreach {key base} [list open $open frozen $frozen] {
-            set status [dict get [viamap::solve $base [list $target] [file join $folder $function $key$order] 0] status]
-            dict lappend result $key [list $order $status]
+        set status [dict get [viamap::solve $open [list $target] [file join $folder $function open$order] 0] status]
+        dict lappend result open [list $order $status]
+        if {$status eq "sat"} {
+            set status [dict get [viamap::solve $open [concat $five [list $target]] [file join $folder $function joint$order] 0] status]
         }
+        dict lappend result joint [list $order $status]
     }
     return $result
+}
+
+# a further function alone, in each of its orders, on the frozen base
+proc further_job {folder function} {
+    set frozen [viamap::read_description [file join $folder frozen.tcl]]
+    set result {}
+    foreach path [further_netlists $function] {
+        set order [lindex [split [file rootname [file tail $path]] .] 1]
+        set target [function_only [viamap::read_netlist $path]]
+        lappend result [list $order [dict get [viamap::solve $frozen [list $target] [file join $folder $function frozen$order] 0] status]]
+    }
+    return $result
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 if {[lindex $argv 0] eq "-job"} {
@@ -243,9 +266,35 @@ if {$chosen eq ""} {
     viamap::fail "no base of four pairs and six lines realises all five functions"
 }
 
-# the chosen base frozen, and each configuration on it
+# The chosen base's options are fixed for the five functions and for the further functions that fit beside
+# them, each in the first order that does, taken in the table's order while they fit together. The signal
+# diffusion of the five is the first objective and the li1 options the second.
 set base [describe [dict get $bases $chosen] $chosen]
-set frozen [viamap::freeze $base [dict get $verdicts $chosen options]]
+set handle [open [file join $folder chosen] w]
+puts $handle $chosen
+close $handle
+set spares [run_jobs $folder [lmap function $further {list spare $function}]]
+set kept {}
+set options [dict get $verdicts $chosen options]
+set five [lmap cell $functions {target $cell}]
+foreach function $further {
+    set order [lsearch -inline -index 1 [dict get $spares $function joint] sat]
+    if {$order eq ""} {
+        continue
+    }
+    set path [lindex [further_netlists $function] [lsearch -exact [dict get $spares $function joint] $order]]
+    set trial [concat $kept [list [list $function [function_only [viamap::read_netlist $path]]]]]
+    set answer [viamap::solve $base [concat $five [lmap entry $trial {lindex $entry 1}]] [file join $folder kept_$function] 1 \
+        [list [list signal [llength $five]] [list options {*}[li1_options $base]]]]
+    if {[dict get $answer status] eq "sat"} {
+        set kept $trial
+        set options [dict get $answer options]
+    }
+}
+set kept [lmap entry $kept {lindex $entry 0}]
+
+# the chosen base frozen, and each configuration on it
+set frozen [viamap::freeze $base $options]
 set frozen [viamap::check_description $frozen "frozen $chosen"]
 viamap::check_frozen $frozen
 set handle [open [file join $folder frozen.tcl] w]
@@ -261,10 +310,12 @@ foreach cell $functions {
     set one [dict get $answers $cell]
     set pins [dict create]
     foreach port [concat [dict get $target inputs] [dict get $target outputs]] {
+        set track [dict get $one tracks $port]
         foreach name [lsort [dict keys [dict get $one nets]]] {
             set conductor [dict get $frozen conductors $name]
-            if {[dict get $one nets $name] eq $port && [dict exists $conductor pin] && [dict get $conductor pin]} {
-                dict set pins $port [list $name {*}[viamap::pin_point $frozen $name]]
+            if {[dict get $one nets $name] eq $port && [dict exists $conductor pin] && [dict get $conductor pin] &&
+                $track in [viamap::tracks [lindex [dict get $conductor rects] 0]]} {
+                dict set pins $port [list $name {*}[viamap::pin_point $frozen $name $track]]
                 break
             }
         }
@@ -322,14 +373,14 @@ dict for {name conductor} [dict get $frozen conductors] {
 set report {}
 lappend report "<!-- Generated by fabric/main.tcl (tclsh fabric/main.tcl); edit the tool or fabric/bases.tcl, not this file -->"
 lappend report "# Via-map study" ""
-lappend report "The base block is a fixed array of transistors whose diffusion, poly, li1 and met1 are the same in every cell cut from it. A configuration adds only poly licons and mcons. The via-map tool (\`fabric/viamap.tcl\`) states, for a base and a target transistor netlist, the exact question of whether such a set of contacts exists: each target device on a base device of its type, one net on each conductor, every net in one piece, no contact between two nets, a pin on every signal net at a met2 track, and unused pairs on rail columns only, with their gates on VGND as the dummies of the schematics. z3 decides it, so a verdict of unsat is a proof for that base. Open choices of a base (where lines split, which li1 pieces exist and join, which gate pads exist) are options that one answer must fix for all five functions together." ""
+lappend report "The base block is a fixed array of transistors whose diffusion, poly, li1 and met1 are the same in every cell cut from it. A configuration adds only poly licons and mcons. The via-map tool (\`fabric/viamap.tcl\`) states, for a base and a target transistor netlist, the exact question of whether such a set of contacts exists: each target device on a base device of its type, one net on each conductor, every net in one piece, no contact between two nets, a pin on every signal net on a met2 track of its own, so that no two ports of a cell share a track, and unused pairs on rail columns only, with their gates on VGND as the dummies of the schematics. z3 decides it, so a verdict of unsat is a proof for that base. Open choices of a base (where lines split, which li1 pieces exist and join, which gate pads exist) are options that one answer must fix for all five functions together." ""
 lappend report "The model also holds the geometry that a configuration must not break. Two licon sites closer than 0.17 um, or two mcon sites closer than 0.19 um, are never both placed. Optional li1 shapes keep 0.17 um from every li1 shape that they do not join, and a gate's licon site has li1 0.08 um past it on two opposite sides. The frozen base is checked again, whole, for the li1 and met1 enclosure of every contact site and the li1 and met1 spacing between conductors, before it is written. Magic and KLayout DRC of the drawn cells check every rule of the kit." ""
 lappend report "## Choosing the base" ""
 lappend report "The library's base is the template's four P/N pairs under six met1 lines. Of the bases of that template that realise all five functions on one choice of their options, the study takes the one of fewest sites, and between bases of equal width the one with the least diffusion on signal nets, because at ss_100C_1v60 the sleep leakage of these cells is mostly drain junction current. Where those are equal too, it takes the one with fewer li1 options, and then the one listed first in fabric/bases.tcl. That area is the sum over the five configurations of the source and drain diffusion on nets that are no rail (columns between two gates are 0.52 um long at the nfets and 0.54 um at the pfets, end columns 0.405 and 0.415 um, all 0.36 um wide). The tool finds it as its first objective and the fewest li1 options as its second, over all five functions together, and each configuration is then placed on the frozen base with the least signal diffusion first and the fewest contacts second." ""
 lappend report "For a base that realises each function alone but not all five, each function is left out in turn, and the table names those without which the other four fit one choice of options. Where exactly two are named, the two are asked about alone together, and where that is unsat they are the pair that can't share the base's options. A base on which a function is unsat alone is blocked by that function." ""
 lappend report "No base at a 0.46 um contacted pitch realises more than INV_2 (nominal, strip7, islands6, islands7narrow). There, neighbouring positions on a level are 0.23 um apart, closer than the li1 spacing allows between two pieces, so a level can't be cut between them. The same holds within a 0.46 or 0.50 um pair of the eight-site bases. The study does not print which constraints make a base unsat, so that is the likely cause and not a proof. Another li1 level is not a candidate with these diffusions. Between the li1 of the N contacts (top at 0.655 um) and of the P contacts (bottom at 1.725 um) there is 1.07 um, room for two levels of 0.17 um at the 0.17 um li1 spacing, where three would need 1.19 um." ""
 lappend report "## Bases studied" ""
-lappend report "Each function alone, all five on one choice of the base's options, the least signal diffusion of the five together where they fit, and where they fit each alone but not together, the functions whose removal lets the other four fit." ""
+lappend report "Each function alone, all five on one choice of the base's options, the least signal diffusion of the five together where they fit, and what blocks a base where they don't." ""
 lappend report "| Base | Description | Pairs | Lines | Sites | Area (um2) | [join $functions { | }] | all five | Signal diffusion (um2) | Blocked by |"
 lappend report "|---|---|---|---|---|---|[string repeat ---| [expr {[llength $functions] + 3}]]"
 dict for {name verdict} $verdicts {
@@ -339,7 +390,9 @@ dict for {name verdict} $verdicts {
         if {$status eq "sat"} continue
         set cell
     }]
-    if {[llength $alone] && [llength $alone] < [llength $functions]} {
+    if {[llength $alone] == [llength $functions]} {
+        set blocked "every function (alone)"
+    } elseif {[llength $alone]} {
         set blocked "[join $alone { and }] (alone)"
     }
     if {[dict exists $verdict without]} {
@@ -393,8 +446,8 @@ dict for {cell configuration} $configurations {
 }
 lappend report "" "The names of the contact sites read as follows. N3_rail joins column N3 to VGND and P3_rail column P3 to VPWR. N3_line and P3_line join a column to the lower or upper part of the line over it. V1_G2_gate is the poly licon of gate G2 on level 1, and V2_L4hi_up the mcon from a level-2 piece to the line L4hi above it. The whole geometry of the frozen base is in fabric/zr_base.tcl."
 lappend report "" "## Further functions" ""
-lappend report "What else the base's four pairs realise, each function alone (netlists in \`fabric/functions/\`): on \`$chosen\` with its options still open, and on the frozen base that the library draws, where a spare is changed by its contacts only. The tool keeps a netlist's order of series devices, so where a function's series stacks can stand in orders that no renaming of its inputs makes equal, each order is a netlist of its own (NAME.ORDER.spice), and the function is sat where one order is. No cell of these is drawn yet." ""
-lappend report "| Function | Orders tried | Options open | Frozen base |" "|---|---|---|---|"
+lappend report "What else the base's four pairs realise, each function alone (netlists in \`fabric/functions/\`): on \`$chosen\` with its options still open, beside the five library functions on one choice of the options, and on the frozen base that the library draws, where a spare is changed by its contacts only. The tool keeps a netlist's order of series devices, so where a function's series stacks can stand in orders that no renaming of its inputs makes equal, each order is a netlist of its own (NAME.ORDER.spice), and the function is sat where one order is. The frozen options keep [expr {[llength $kept] ? [join $kept {, }] : {no further function}}] beside the five. No cell of these is drawn yet." ""
+lappend report "| Function | Orders tried | Options open | Beside the five | Frozen base |" "|---|---|---|---|---|"
 proc verdict {orders} {
     set sat [lmap entry $orders {
         lassign $entry order status
@@ -410,7 +463,7 @@ proc verdict {orders} {
     return "sat ([join $sat {, }])"
 }
 foreach function $further {
-    lappend report "| $function | [llength [further_netlists $function]] | [verdict [dict get $answers $function open]] | [verdict [dict get $answers $function frozen]] |"
+    lappend report "| $function | [llength [further_netlists $function]] | [verdict [dict get $spares $function open]] | [verdict [dict get $spares $function joint]] | [verdict [dict get $answers $function]] |"
 }
 lappend report "" "Made by \`tclsh fabric/main.tcl\`, which writes build/fabric/viamap.md and build/fabric/zr_base.tcl; the committed copies must equal them."
 set handle [open [file join $folder viamap.md] w]

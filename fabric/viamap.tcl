@@ -4,7 +4,8 @@
 # good (optionally, while a base is still being chosen), configurable contacts (poly licons and mcons) and the
 # devices that the diffusion and poly form. For each target netlist the tool states the exact question as an
 # SMT problem (device placement, one net a conductor, every net connected, no contact between two nets, a pin on
-# every signal net, unused pairs on rail columns only) and lets z3 decide it, so "no configuration" is a proof.
+# every signal net on a met2 track of its own, unused pairs on rail columns only) and lets z3 decide it, so "no
+# configuration" is a proof.
 
 # the row template gives the routing tracks of a pin point
 source [file join [file dirname [info script]] .. tech zr_template.tcl]
@@ -368,10 +369,23 @@ proc viamap::gap {first second} {
     return [expr {hypot($dx, $dy)}]
 }
 
+# the x of each met2 track inside a rectangle with 0.03 um to spare
+proc viamap::tracks {rect} {
+    lassign $rect x1 y1 x2 y2
+    set found {}
+    for {set i 0} {$i < 40} {incr i} {
+        set x [expr {$zr::met2_offset + $i * $zr::met2_pitch}]
+        if {$x - 0.03 >= $x1 - 1e-9 && $x + 0.03 <= $x2 + 1e-9} {
+            lappend found [format %.3f $x]
+        }
+    }
+    return $found
+}
+
 # The point of a pin: a met2 track and a met1 track inside the line, 0.03 um in from each side, where a via1's
 # met1 (0.055 um around the via, 0.085 um on two opposite sides) keeps the met1 spacing from every other
 # conductor of the base.
-proc viamap::pin_point {base name} {
+proc viamap::pin_point {base name {track ""}} {
     set via_half [expr {0.15 / 2}]
     set rects [dict get $base conductors $name rects]
     set others {}
@@ -391,6 +405,9 @@ proc viamap::pin_point {base name} {
         for {set i 0} {$i < 40} {incr i} {
             set x [expr {$zr::met2_offset + $i * $zr::met2_pitch}]
             if {$x - 0.03 < $x1 - 1e-9 || $x + 0.03 > $x2 + 1e-9 || $y - 0.03 < $y1 - 1e-9 || $y + 0.03 > $y2 + 1e-9} {
+                continue
+            }
+            if {$track ne "" && [format %.3f $x] ne [format %.3f $track]} {
                 continue
             }
             foreach {across along} {0.055 0.085 0.085 0.055} {
@@ -708,18 +725,36 @@ proc viamap::target_model {base target tag} {
         lappend lines "(assert (=> (not [viamap::symbol $tag used $first]) (and [join $idle])))"
     }
 
-    # a pin on every signal net: a conductor marked pin
+    # A pin on every signal net, each on a met2 track of its own: the port's pin is a conductor marked pin that
+    # covers the track, so that no two ports of a cell leave their pins on one track.
     set pinned [concat [dict get $target inputs] [dict get $target outputs]]
+    set tracks [dict create]
+    set by_track [dict create]
     foreach port $pinned {
-        set candidates {}
+        set reaches [dict create]
         dict for {name conductor} $conductors {
             if {[dict exists $conductor pin] && [dict get $conductor pin]} {
-                lappend candidates "(= [viamap::symbol $tag n $name] [dict get $index $port])"
+                foreach track [viamap::tracks [lindex [dict get $conductor rects] 0]] {
+                    dict lappend reaches $track "(= [viamap::symbol $tag n $name] [dict get $index $port])"
+                }
             }
         }
-        lappend lines "(assert [viamap::any $candidates])"
+        set choices {}
+        dict for {track terms} $reaches {
+            set choice [viamap::symbol $tag pin $port $track]
+            lappend lines "(declare-const $choice Bool)" "(assert (=> $choice [viamap::any $terms]))"
+            lappend choices $choice
+            dict lappend by_track $track $choice
+            dict set tracks $choice [list $port $track]
+        }
+        lappend lines "(assert [viamap::any $choices])"
     }
-    return [dict create lines $lines placed $placed placements $placements index $index edges $edges]
+    dict for {track choices} $by_track {
+        if {[llength $choices] > 1} {
+            lappend lines "(assert (<= [viamap::count $choices] 1))"
+        }
+    }
+    return [dict create lines $lines placed $placed placements $placements index $index edges $edges tracks $tracks]
 }
 
 # solving
@@ -758,7 +793,7 @@ proc viamap::solve {base targets {folder ""} {minimize 1} {objectives contacts}}
         foreach name [dict keys [dict get $base conductors]] {
             lappend asked [viamap::symbol t$tag n $name]
         }
-        lappend asked {*}[dict keys [dict get $model placements]]
+        lappend asked {*}[dict keys [dict get $model placements]] {*}[dict keys [dict get $model tracks]]
     }
 
     # each objective an integer, bounded from above round by round
@@ -874,7 +909,8 @@ proc viamap::send {z3 log text} {
 }
 
 # An objective as weighted terms: contacts (each placed contact 1), {options NAME ...} (each named option that is
-# on 1), or signal (the diffusion area of each conductor on a net that is no rail, in 0.0001 um2).
+# on 1), or signal or {signal N} (the diffusion area of each conductor on a net that is no rail, in 0.0001 um2,
+# over every target or the first N).
 proc viamap::objective_terms {base models objective} {
     set terms {}
     switch -- [lindex $objective 0] {
@@ -894,8 +930,13 @@ proc viamap::objective_terms {base models objective} {
             }
         }
         signal {
+            # the first N targets only, where the objective names N
+            set counted [expr {[llength $objective] > 1 ? [lindex $objective 1] : [llength $models]}]
+            if {![string is integer -strict $counted] || $counted < 1 || $counted > [llength $models]} {
+                viamap::fail "the signal objective counts '[lindex $objective 1]' targets of [llength $models]"
+            }
             set tag 0
-            foreach model $models {
+            foreach model [lrange $models 0 [expr {$counted - 1}]] {
                 incr tag
                 set vpwr [dict get $model index VPWR]
                 set vgnd [dict get $model index VGND]
@@ -1035,7 +1076,15 @@ proc viamap::answer {base targets models found rounds} {
                 lappend placements $placement
             }
         }
-        dict lappend result targets [dict create name [dict get $target name] contacts [lsort $contacts] nets $nets placements $placements]
+        set tracks [dict create]
+        dict for {symbol entry} [dict get $model tracks] {
+            lassign $entry port track
+            if {[dict get $found [string trim $symbol |]] eq "true" && ![dict exists $tracks $port]} {
+                dict set tracks $port $track
+            }
+        }
+        dict lappend result targets [dict create name [dict get $target name] contacts [lsort $contacts] nets $nets \
+            placements $placements tracks $tracks]
     }
     return $result
 }

@@ -32,7 +32,7 @@ conductors {
     G1 {layer poly kind gate rects {{0.615 0.145 0.765 2.235} {0.555 0.745 0.825 1.120}}}
     G2 {layer poly kind gate rects {{1.995 0.145 2.145 2.235} {1.935 0.745 2.205 1.120} {1.935 1.120 2.205 1.495}}}
     G3 {layer poly kind gate rects {{2.685 0.145 2.835 2.235} {2.625 0.745 2.895 1.120} {2.625 1.120 2.895 1.495}}}
-    G4 {layer poly kind gate rects {{3.375 0.145 3.525 2.235} {3.315 1.120 3.585 1.495}}}
+    G4 {layer poly kind gate rects {{3.375 0.145 3.525 2.235} {3.315 0.745 3.585 1.120}}}
     V1_L1lo {layer li1 kind level rects {{0.260 0.825 0.430 0.995}}}
     V1_G1 {layer li1 kind level rects {{0.605 0.825 0.775 0.995} {0.605 0.745 0.775 1.075}}}
     V1_L2lo {layer li1 kind level rects {{0.950 0.825 1.120 0.995}}}
@@ -41,6 +41,8 @@ conductors {
     V1_L4lo {layer li1 kind level rects {{2.330 0.825 2.500 0.995}}}
     V1_G3 {layer li1 kind level rects {{2.675 0.825 2.845 0.995}}}
     V1_L5lo {layer li1 kind level rects {{3.020 0.825 3.190 0.995}}}
+    V1_G4 {layer li1 kind level rects {{3.365 0.825 3.535 0.995} {3.365 0.745 3.535 1.075}}}
+    V1_L6lo {layer li1 kind level rects {{3.710 0.825 3.880 0.995}}}
     V2_L1hi {layer li1 kind level rects {{0.260 1.245 0.430 1.415}}}
     V2_G1 {layer li1 kind level rects {{0.605 1.245 0.775 1.415}}}
     V2_L2hi {layer li1 kind level rects {{0.950 1.245 1.120 1.415}}}
@@ -49,7 +51,7 @@ conductors {
     V2_L4hi {layer li1 kind level rects {{2.330 1.245 2.500 1.415}}}
     V2_G3 {layer li1 kind level rects {{2.675 1.245 2.845 1.415} {2.675 1.165 2.845 1.495}}}
     V2_L5hi {layer li1 kind level rects {{3.020 1.245 3.190 1.415}}}
-    V2_G4 {layer li1 kind level rects {{3.365 1.245 3.535 1.415} {3.365 1.165 3.535 1.495}}}
+    V2_G4 {layer li1 kind level rects {{3.365 1.245 3.535 1.415}}}
     V2_L6hi {layer li1 kind level rects {{3.710 1.245 3.880 1.415}}}
 }
 devices {
@@ -95,6 +97,8 @@ contacts {
     V1_L4lo_up {layer mcon joins {V1_L4lo L4lo} rect {2.330 0.825 2.500 0.995}}
     V1_G3_gate {layer licon joins {G3 V1_G3} rect {2.675 0.825 2.845 0.995}}
     V1_L5lo_up {layer mcon joins {V1_L5lo L5lo} rect {3.020 0.825 3.190 0.995}}
+    V1_G4_gate {layer licon joins {G4 V1_G4} rect {3.365 0.825 3.535 0.995}}
+    V1_L6lo_up {layer mcon joins {V1_L6lo L6lo} rect {3.710 0.825 3.880 0.995}}
     V2_L1hi_up {layer mcon joins {V2_L1hi L1hi} rect {0.260 1.245 0.430 1.415}}
     V2_L2hi_up {layer mcon joins {V2_L2hi L2hi} rect {0.950 1.245 1.120 1.415}}
     V2_L3hi_up {layer mcon joins {V2_L3hi L3hi} rect {1.640 1.245 1.810 1.415}}
@@ -102,25 +106,26 @@ contacts {
     V2_L4hi_up {layer mcon joins {V2_L4hi L4hi} rect {2.330 1.245 2.500 1.415}}
     V2_G3_gate {layer licon joins {G3 V2_G3} rect {2.675 1.245 2.845 1.415}}
     V2_L5hi_up {layer mcon joins {V2_L5hi L5hi} rect {3.020 1.245 3.190 1.415}}
-    V2_G4_gate {layer licon joins {G4 V2_G4} rect {3.365 1.245 3.535 1.415}}
     V2_L6hi_up {layer mcon joins {V2_L6hi L6hi} rect {3.710 1.245 3.880 1.415}}
 }
 links {
     L2whole {joins {L2lo L2hi} rects {{0.890 1.025 1.180 1.215}}}
     L3whole {joins {L3lo L3hi} rects {{1.580 1.025 1.870 1.215}}}
     L4whole {joins {L4lo L4hi} rects {{2.270 1.025 2.560 1.215}}}
-    L6whole {joins {L6lo L6hi} rects {{3.650 1.025 3.940 1.215}}}
+    L5whole {joins {L5lo L5hi} rects {{2.960 1.025 3.250 1.215}}}
     V1_L1lo_V1_G1 {joins {V1_L1lo V1_G1} rects {{0.430 0.825 0.605 0.995}}}
     V1_L2lo_V1_L3lo {joins {V1_L2lo V1_L3lo} rects {{1.120 0.825 1.640 0.995}}}
     V1_G2_V1_L4lo {joins {V1_G2 V1_L4lo} rects {{2.155 0.825 2.330 0.995}}}
     V1_L4lo_V1_G3 {joins {V1_L4lo V1_G3} rects {{2.500 0.825 2.675 0.995}}}
     V1_G3_V1_L5lo {joins {V1_G3 V1_L5lo} rects {{2.845 0.825 3.020 0.995}}}
+    V1_G4_V1_L6lo {joins {V1_G4 V1_L6lo} rects {{3.535 0.825 3.710 0.995}}}
     V2_L1hi_V2_G1 {joins {V2_L1hi V2_G1} rects {{0.430 1.245 0.605 1.415}}}
     V2_G1_V2_L2hi {joins {V2_G1 V2_L2hi} rects {{0.775 1.245 0.950 1.415}}}
     V2_L2hi_V2_L3hi {joins {V2_L2hi V2_L3hi} rects {{1.120 1.245 1.640 1.415}}}
     V2_L3hi_V2_G2 {joins {V2_L3hi V2_G2} rects {{1.810 1.245 1.985 1.415}}}
     V2_G2_V2_L4hi {joins {V2_G2 V2_L4hi} rects {{2.155 1.245 2.330 1.415}}}
     V2_G3_V2_L5hi {joins {V2_G3 V2_L5hi} rects {{2.845 1.245 3.020 1.415}}}
+    V2_L5hi_V2_G4 {joins {V2_L5hi V2_G4} rects {{3.190 1.245 3.365 1.415}}}
     V2_G4_V2_L6hi {joins {V2_G4 V2_L6hi} rects {{3.535 1.245 3.710 1.415}}}
 }
 options {
@@ -136,9 +141,9 @@ diffusion {
     {gates 0.69 pitch 0.69} {gates {2.07 2.76 3.45} pitch 0.69}
 }
 configurations {
-    zr_inv_2 {ports {A VGND VNB VPB VPWR Y} inputs A outputs Y contacts {N1_line N1_rail N2_rail N3_rail N4_line N5_rail N6_line N6_rail P1_rail P2_rail P3_rail P4_line P5_rail P6_rail V1_G1_gate V1_G2_gate V1_G3_gate V1_L1lo_up V1_L5lo_up V2_G4_gate V2_L6hi_up} placements {{MN2 XN0 1} {MN3 XN1 0} {MP3 XP0 0} {MP2 XP1 1}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo VGND N2 VGND P2 VPWR N3 VGND P3 VPWR N4 Y P4 Y L4lo Y L4hi Y N5 VGND P5 VPWR L5lo A N6 VGND P6 VPWR L6lo VGND L6hi VGND G1 VGND G2 A G3 A G4 VGND V1_L1lo VGND V1_G1 VGND V1_G2 A V1_L4lo A V1_G3 A V1_L5lo A V2_G4 VGND V2_L6hi VGND} pins {A {L5lo 2.990 0.850} Y {L4hi 2.530 1.530}}}
-    zr_buf_1 {ports {A VGND VNB VPB VPWR X} inputs A outputs X contacts {N1_rail N2_line N3_line N4_line N4_rail N5_rail N6_line N6_rail P1_rail P2_line P3_line P4_rail P5_rail P6_rail V1_G1_gate V1_G3_gate V1_L1lo_up V1_L4lo_up V2_G2_gate V2_G4_gate V2_L2hi_up V2_L6hi_up} placements {{MN1 XN0 1} {MP1 XP0 1} {MN2 XN1 0} {MP2 XP1 0}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo A N2 mid P2 mid L2lo mid L2hi mid N3 X P3 X L3lo X L3hi X N4 VGND P4 VPWR L4lo VGND L4hi VGND N5 VGND P5 VPWR N6 VGND P6 VPWR L6lo VGND L6hi VGND G1 A G2 mid G3 VGND G4 VGND V1_L1lo A V1_G1 A V1_G2 VGND V1_L4lo VGND V1_G3 VGND V1_L5lo VGND V2_L1hi mid V2_G1 mid V2_L2hi mid V2_L3hi mid V2_G2 mid V2_L4hi mid V2_G4 VGND V2_L6hi VGND} pins {A {L1lo 0.230 0.850} X {L3hi 1.610 1.530}}}
-    zr_nand2_1 {ports {A B VGND VNB VPB VPWR Y} inputs {A B} outputs Y contacts {N1_line N1_rail N2_rail N3_line N5_rail N6_line N6_rail P1_rail P2_rail P3_rail P4_line P5_rail P6_rail V1_G1_gate V1_G2_gate V1_L1lo_up V1_L5lo_up V2_G3_gate V2_G4_gate V2_L3hi_up V2_L4hi_up V2_L5hi_up V2_L6hi_up} placements {{MN2 XNA 0} {MN3 XNB 0} {MP2 XPA 1} {MP3 XPB 0}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo VGND N2 VGND P2 VPWR N3 Y P3 VPWR L3lo Y L3hi Y N4 inner P4 Y L4lo Y L4hi Y N5 VGND P5 VPWR L5lo A L5hi B N6 VGND P6 VPWR L6lo VGND L6hi VGND G1 VGND G2 A G3 B G4 VGND V1_L1lo VGND V1_G1 VGND V1_G2 A V1_L4lo A V1_G3 A V1_L5lo A V2_L1hi Y V2_G1 Y V2_L2hi Y V2_L3hi Y V2_G2 Y V2_L4hi Y V2_G3 B V2_L5hi B V2_G4 VGND V2_L6hi VGND} pins {A {L5lo 2.990 0.850} B {L5hi 2.990 1.530} Y {L3hi 1.610 1.530}}}
-    zr_nor2_1 {ports {A B VGND VNB VPB VPWR Y} inputs {A B} outputs Y contacts {N1_line N1_rail N2_rail N3_rail N4_line N5_rail N6_line N6_rail P1_rail P2_rail P3_line P5_rail P6_rail V1_G1_gate V1_G2_gate V1_L1lo_up V1_L5lo_up V2_G3_gate V2_G4_gate V2_L3hi_up V2_L4hi_up V2_L5hi_up V2_L6hi_up} placements {{MN2 XNA 1} {MN3 XNB 0} {MP2 XPA 0} {MP3 XPB 0}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo VGND N2 VGND P2 VPWR N3 VGND P3 Y L3lo Y L3hi Y N4 Y P4 inner L4lo Y L4hi Y N5 VGND P5 VPWR L5lo A L5hi B N6 VGND P6 VPWR L6lo VGND L6hi VGND G1 VGND G2 A G3 B G4 VGND V1_L1lo VGND V1_G1 VGND V1_G2 A V1_L4lo A V1_G3 A V1_L5lo A V2_L1hi Y V2_G1 Y V2_L2hi Y V2_L3hi Y V2_G2 Y V2_L4hi Y V2_G3 B V2_L5hi B V2_G4 VGND V2_L6hi VGND} pins {A {L5lo 2.990 0.850} B {L5hi 2.990 1.530} Y {L3hi 1.610 1.530}}}
-    zr_aoi21_1 {ports {A1 A2 B1 VGND VNB VPB VPWR Y} inputs {A1 A2 B1} outputs Y contacts {N1_rail N2_line N3_line N5_rail N6_line N6_rail P1_line P2_line P3_rail P4_line P5_rail P6_rail V1_G1_gate V1_G2_gate V1_L1lo_up V1_L2lo_up V1_L3lo_up V1_L5lo_up V2_G3_gate V2_G4_gate V2_L1hi_up V2_L4hi_up V2_L5hi_up V2_L6hi_up} placements {{MN2 XNA1 0} {MN3 XNA2 0} {MN1 XNB1 1} {MP2 XPA1 1} {MP3 XPA2 0} {MP1 XPB1 1}} nets {VGND VGND VPWR VPWR N1 VGND P1 pull L1lo B1 L1hi pull N2 Y P2 Y L2lo Y L2hi Y N3 Y P3 VPWR L3lo Y L3hi Y N4 inner P4 pull L4lo pull L4hi pull N5 VGND P5 VPWR L5lo A1 L5hi A2 N6 VGND P6 VPWR L6lo VGND L6hi VGND G1 B1 G2 A1 G3 A2 G4 VGND V1_L1lo B1 V1_G1 B1 V1_L2lo Y V1_L3lo Y V1_G2 A1 V1_L4lo A1 V1_G3 A1 V1_L5lo A1 V2_L1hi pull V2_G1 pull V2_L2hi pull V2_L3hi pull V2_G2 pull V2_L4hi pull V2_G3 A2 V2_L5hi A2 V2_G4 VGND V2_L6hi VGND} pins {A1 {L5lo 2.990 0.850} A2 {L5hi 2.990 1.530} B1 {L1lo 0.230 0.850} Y {L2hi 1.150 1.530}}}
+    zr_inv_2 {ports {A VGND VNB VPB VPWR Y} inputs A outputs Y contacts {N1_line N1_rail N2_rail N3_rail N4_line N5_rail N6_line N6_rail P1_rail P2_rail P3_rail P4_line P5_rail P6_rail V1_G1_gate V1_G2_gate V1_G3_gate V1_G4_gate V1_L1lo_up V1_L5lo_up V1_L6lo_up} placements {{MN3 XN0 0} {MN2 XN1 1} {MP3 XP0 0} {MP2 XP1 1}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo VGND N2 VGND P2 VPWR N3 VGND P3 VPWR N4 Y P4 Y L4lo Y L4hi Y N5 VGND P5 VPWR L5lo A L5hi A N6 VGND P6 VPWR L6lo VGND G1 VGND G2 A G3 A G4 VGND V1_L1lo VGND V1_G1 VGND V1_G2 A V1_L4lo A V1_G3 A V1_L5lo A V1_G4 VGND V1_L6lo VGND} pins {A {L5hi 2.990 1.530} Y {L4hi 2.530 1.530}}}
+    zr_buf_1 {ports {A VGND VNB VPB VPWR X} inputs A outputs X contacts {N1_rail N2_line N3_line N4_rail N5_line N5_rail N6_line N6_rail P1_rail P2_line P3_line P4_rail P5_rail P6_rail V1_G1_gate V1_G3_gate V1_G4_gate V1_L1lo_up V1_L5lo_up V1_L6lo_up V2_G2_gate V2_L2hi_up} placements {{MN1 XN0 1} {MP1 XP0 1} {MN2 XN1 0} {MP2 XP1 0}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo A N2 mid P2 mid L2lo mid L2hi mid N3 X P3 X L3lo X L3hi X N4 VGND P4 VPWR N5 VGND P5 VPWR L5lo VGND L5hi VGND N6 VGND P6 VPWR L6lo VGND G1 A G2 mid G3 VGND G4 VGND V1_L1lo A V1_G1 A V1_G2 VGND V1_L4lo VGND V1_G3 VGND V1_L5lo VGND V1_G4 VGND V1_L6lo VGND V2_L1hi mid V2_G1 mid V2_L2hi mid V2_L3hi mid V2_G2 mid V2_L4hi mid} pins {A {L1lo 0.230 0.850} X {L3hi 1.610 1.530}}}
+    zr_nand2_1 {ports {A B VGND VNB VPB VPWR Y} inputs {A B} outputs Y contacts {N1_line N1_rail N2_rail N3_line N5_rail N6_line N6_rail P1_rail P2_rail P3_rail P4_line P5_rail P6_rail V1_G1_gate V1_G2_gate V1_G4_gate V1_L1lo_up V1_L5lo_up V1_L6lo_up V2_G3_gate V2_L3hi_up V2_L4hi_up V2_L6hi_up} placements {{MN2 XNA 0} {MN3 XNB 0} {MP2 XPA 1} {MP3 XPB 0}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo VGND N2 VGND P2 VPWR N3 Y P3 VPWR L3lo Y L3hi Y N4 inner P4 Y L4lo Y L4hi Y N5 VGND P5 VPWR L5lo A L5hi A N6 VGND P6 VPWR L6lo VGND L6hi B G1 VGND G2 A G3 B G4 VGND V1_L1lo VGND V1_G1 VGND V1_G2 A V1_L4lo A V1_G3 A V1_L5lo A V1_G4 VGND V1_L6lo VGND V2_L1hi Y V2_G1 Y V2_L2hi Y V2_L3hi Y V2_G2 Y V2_L4hi Y V2_G3 B V2_L5hi B V2_G4 B V2_L6hi B} pins {A {L5hi 2.990 1.530} B {L6hi 3.910 1.530} Y {L4hi 2.530 1.530}}}
+    zr_nor2_1 {ports {A B VGND VNB VPB VPWR Y} inputs {A B} outputs Y contacts {N1_line N1_rail N2_line N2_rail N3_rail N4_rail N5_line N6_rail P1_rail P2_rail P3_rail P4_rail P6_line V1_G1_gate V1_G3_gate V1_G4_gate V1_L1lo_up V1_L4lo_up V1_L6lo_up V2_G2_gate V2_L2hi_up V2_L5hi_up V2_L6hi_up} placements {{MN4 XNA 0} {MN3 XNB 1} {MP4 XPA 1} {MP3 XPB 1}} nets {VGND VGND VPWR VPWR N1 VGND P1 VPWR L1lo VGND N2 VGND P2 VPWR L2lo VGND L2hi VGND N3 VGND P3 VPWR N4 VGND P4 VPWR L4lo B L4hi B N5 Y P5 inner L5lo Y L5hi Y N6 VGND P6 Y L6lo A L6hi Y G1 VGND G2 VGND G3 B G4 A V1_L1lo VGND V1_G1 VGND V1_G2 B V1_L4lo B V1_G3 B V1_L5lo B V1_G4 A V1_L6lo A V2_L1hi VGND V2_G1 VGND V2_L2hi VGND V2_L3hi VGND V2_G2 VGND V2_L4hi VGND V2_G3 Y V2_L5hi Y V2_G4 Y V2_L6hi Y} pins {A {L6lo 3.910 0.850} B {L4hi 2.530 1.530} Y {L5hi 2.990 1.530}}}
+    zr_aoi21_1 {ports {A1 A2 B1 VGND VNB VPB VPWR Y} inputs {A1 A2 B1} outputs Y contacts {N1_rail N2_line N3_line N5_rail N6_line N6_rail P1_line P2_line P3_rail P4_line P5_rail P6_rail V1_G1_gate V1_G2_gate V1_G4_gate V1_L1lo_up V1_L2lo_up V1_L3lo_up V1_L5lo_up V1_L6lo_up V2_G3_gate V2_L1hi_up V2_L4hi_up V2_L6hi_up} placements {{MN2 XNA1 0} {MN3 XNA2 0} {MN1 XNB1 1} {MP2 XPA1 1} {MP3 XPA2 0} {MP1 XPB1 1}} nets {VGND VGND VPWR VPWR N1 VGND P1 pull L1lo B1 L1hi pull N2 Y P2 Y L2lo Y L2hi Y N3 Y P3 VPWR L3lo Y L3hi Y N4 inner P4 pull L4lo pull L4hi pull N5 VGND P5 VPWR L5lo A1 L5hi A1 N6 VGND P6 VPWR L6lo VGND L6hi A2 G1 B1 G2 A1 G3 A2 G4 VGND V1_L1lo B1 V1_G1 B1 V1_L2lo Y V1_L3lo Y V1_G2 A1 V1_L4lo A1 V1_G3 A1 V1_L5lo A1 V1_G4 VGND V1_L6lo VGND V2_L1hi pull V2_G1 pull V2_L2hi pull V2_L3hi pull V2_G2 pull V2_L4hi pull V2_G3 A2 V2_L5hi A2 V2_G4 A2 V2_L6hi A2} pins {A1 {L5hi 2.990 1.530} A2 {L6hi 3.910 1.530} B1 {L1lo 0.230 0.850} Y {L3hi 1.610 1.530}}}
 }

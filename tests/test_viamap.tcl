@@ -655,6 +655,18 @@ case viamap/objective_signal_two_targets {
     expect {[dict get $result costs] eq {3400}} [dict get $result costs]
 }
 
+# the signal objective over the first target of two counts that one alone, and refuses a count it can't take
+case viamap/objective_signal_first_targets {
+    set result [viamap_test::pick objective_signal_first [viamap_test::right_cheaper] {{signal 1}} 2]
+    expect {[lindex [viamap_test::sides $result] 0] eq "right"} [viamap_test::sides $result]
+    expect {[dict get $result costs] eq {1700}} [dict get $result costs]
+    foreach count {0 3 x} {
+        expect_error "*signal objective counts '$count' targets of 2*" {
+            viamap_test::pick objective_signal_count_$count [viamap_test::right_cheaper] [list [list signal $count]] 2
+        }
+    }
+}
+
 case viamap/objective_options_left_off {
     set result [viamap_test::pick objective_options_left_off [viamap_test::left_cheaper] {{options left}}]
     expect {[viamap_test::sides $result] eq {right}} [viamap_test::sides $result]
@@ -836,4 +848,34 @@ case viamap/pin_point_none {
     dict set base conductors L rects {{0.085 0.435 0.375 0.535}}
     expect_error "*no track point inside L*" { viamap::pin_point $base L }
     expect_error "*M*not known*" { viamap::pin_point $base M }
+}
+
+# Each port takes a met2 track of its own. With pins on the lines over two columns only, NAND2's three ports
+# can't have three tracks; a third line gives it one, and the answer names three tracks.
+proc viamap_test::pins_on {base columns} {
+    dict for {name conductor} [dict get $base conductors] {
+        if {[dict get $conductor kind] eq "line"} {
+            dict set base conductors $name pin [expr {[regexp {^L(\d+)} $name -> k] && $k in $columns}]
+        }
+    }
+    return $base
+}
+
+case viamap/pins_on_own_tracks {
+    set base [viamap_test::chosen_base]
+    set nand2 [viamap::read_netlist [file join cells zr_nand2_1.spice]]
+    set result [viamap::solve [viamap_test::pins_on $base {3 5}] [list $nand2] [scratch viamap pins_two_lines] 0]
+    expect {[dict get $result status] eq "unsat"} "pins on two lines: [dict get $result status]"
+    set result [viamap::solve [viamap_test::pins_on $base {3 4 5}] [list $nand2] [scratch viamap pins_three_lines] 0]
+    expect {[dict get $result status] eq "sat"} "pins on three lines: [dict get $result status]"
+    set tracks [dict get [lindex [dict get $result targets] 0] tracks]
+    expect {[lsort [dict keys $tracks]] eq {A B Y}} $tracks
+    expect {[llength [lsort -unique [dict values $tracks]]] == 3} $tracks
+}
+
+case viamap/tracks_inside_limit {
+    expect {[viamap::tracks {0.200 0 0.260 1}] eq {0.230}}
+    expect {[viamap::tracks {0.205 0 0.260 1}] eq {}}
+    expect {[viamap::tracks {0.200 0 0.255 1}] eq {}}
+    expect {[viamap::tracks {0.200 0 0.720 1}] eq {0.230 0.690}}
 }

@@ -49,7 +49,8 @@ grid, so 0.175 um can't be drawn and 0.17 um is the longest length left.
 The base is the architecture's template of four P/N pairs under six met1 lines. The architecture first planned
 it as six sites at a 0.46 um contacted pitch, and the via-map study showed that no base at that pitch realises
 more than INV_2, so the pitch is 0.69 um. The library was first built on a three-pair, seven-site base
-(`islands7` in the study), which realises the five functions but is not the template. The study now tries the
+(`islands7` in the study), which realised the five functions while two ports of a cell could share a met2
+track, but is not the template. Now that each port takes a track of its own, it no longer realises all five. The study now tries the
 four-pair, six-line bases of the family and takes the smallest that realises all five functions on one choice
 of its options. The design review table gives the review of both changes.
 
@@ -69,7 +70,8 @@ A configuration adds only poly licons and mcons, chosen from 42 sites. Each colu
 an mcon on the rail's branch, and its line through an mcon at the line's end. A gate reaches a li1 level
 through a poly licon on its pad, and a level reaches a line through an mcon. The met1 lines over the columns
 are the pins, each covering a met2 track 0.03 um inside its edges, so that a router can land on a pin's own
-line rather than on a li1 point beside another line. The study gives each pin the lowest track point where a
+line rather than on a li1 point beside another line. Each port of a cell has its pin on a met2 track of its own, so that two inputs never have to leave one
+track in opposite directions. The study gives each pin the lowest track point where a
 via1 and its met1 keep 0.14 um from the rails' branches and the other lines, which is y = 0.85 um on a lower
 line, because a via1 at y = 0.51 um would bring its met1 within 0.085 um of the rail branch under the line. No
 block has been routed with these cells yet.
@@ -96,8 +98,9 @@ function but AOI21. At eight sites a lone pair at 0.46 or 0.50 um beside a strip
 realises each function alone, but NAND2 and AOI21 can't share one choice of options: leaving out either one
 lets the other four fit, and the two alone together are unsat. The same holds with the lines split into four
 parts, with li1 level 2 moved 0.14 um higher and with lines 0.30 um wide, which are the other options of the
-family that fit eight sites. No base of the family fits eight sites with both islands at 0.69 um, because a
-lone pair and a strip of three need 3.80 um of diffusion and spacing from side to side. The study's report
+family that fit eight sites. No base of the family fits eight sites with both islands at 0.69 um. A lone pair and a
+strip of three need 3.88 um from side to side (0.98 and 2.36 um of diffusion, 0.27 um between them and
+0.135 um to each side), more than the 3.68 um of eight sites. The study's report
 gives every verdict and figure.
 
 The tool places each configuration on the frozen base with the least signal diffusion first and the fewest
@@ -117,11 +120,12 @@ column 0.405 and 0.415 um, all 0.36 um wide, and these areas agree with the AD a
 Every logic cell is 9.8532 um2, 2.625 times the area of sky130_fd_sc_hd's inv_2, buf_1, nand2_1 and nor2_1 and
 1.969 times its a21oi_1, as `signoff run` prints in its goals. The three-pair base was 7.6636 um2, so the
 fourth pair and sixth line cost two sites. What they buy is a spare that takes more than the gate it replaces:
-on the frozen base, with contacts alone, it also realises BUF_2. With its options still open the base also
-realises NAND3, NOR3 and OAI21 (with its parallel nfets at VGND, as the kit's o21ai_1), but not AOI22, OAI22,
-AOI211 or OAI211 in any order of their series devices. The options chosen for the five library functions
-leave out NAND3, NOR3 and OAI21 (the study's table of further functions). The review of the change found that
-no choice of the options keeps NAND3 or NOR3 beside the five, nor OAI21 in that order.
+on the frozen base, with contacts alone, it also realises BUF_2. The study fixes the base's options for the
+five functions together with every further function that fits beside them, taken in the order of its table,
+and BUF_2 is the one that does, at no cost in the five configurations' signal diffusion. With its options
+still open the base also realises NAND3, NOR3 and OAI21 (with its parallel nfets at VGND, as the kit's
+o21ai_1), but none of the three fits beside the five on one choice of options, and it realises AOI22, OAI22,
+AOI211 and OAI211 in no order of their series devices (the study's table of further functions).
 
 ### Unused pairs
 
@@ -137,9 +141,11 @@ function alone, and a base with fewer pairs than a schematic can still be compar
 `fabric/viamap.tcl` reads the base as data (conductors, contact sites, links, devices and the base's open
 options) and states, for each target netlist, the exact question of whether a set of contacts realises it, as
 an SMT problem for z3. A verdict of unsat is a proof for that base as described. `fabric/main.tcl` runs the
-study over the bases of `fabric/bases.tcl`, each base in a process of its own, fixes the chosen base's options
-once for all five functions, places each function with its least signal diffusion and fewest contacts, and
-writes `fabric/zr_base.tcl` and the study's report. The layout procs
+study over the bases of `fabric/bases.tcl`, each base in a process of its own. It fixes the chosen base's
+options once for the five functions and the further functions that fit beside them, places each function with
+its least signal diffusion and fewest contacts, and writes `fabric/zr_base.tcl` and the study's report. The
+tool gives each port of a cell a met2 track of its own. On this machine (8 cores, six of them given to the
+study) `make fabric` took 5 min 43 s of wall time and 17 min 54 s of CPU time. The layout procs
 in `layout/base.tcl` draw every cell of the base from that file.
 
 ### XOR acceptance
@@ -223,8 +229,9 @@ cells). In that state Y and the node between the series pfets sit at 0 V, and th
 an end column and a column between two gates) is reverse biased to the nwell. The four-pair base gives the
 same areas as the three-pair one, because a column between two gates is 0.54 um long at the 0.69 um pitch
 wherever it stands, so the row stays on `signoff/pending`. At ff_n40C_1v95 `zr_nand2_1` and `nand2_1` both draw
-about 0.11 fA in the state A = 0, B = 0. The margin there is now +0.0049 fA and the row is met, but the
-margin lies well inside the cell's balance of 0.09 fA, so that row is decided by round-off.
+about 0.11 fA in the state A = 0, B = 0. The margin there is -0.0021 fA (0.1166 fA against 0.1145 fA), and
+an earlier via map of the same base read +0.0049 fA. Both lie well inside the cell's balance of 0.09 fA, so
+that row is decided by round-off, and it stands on `signoff/pending` while it misses.
 
 ## Faults planted so far
 

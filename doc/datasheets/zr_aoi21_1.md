@@ -20,8 +20,8 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A1 | input | 1.812 | 1.723 | 1.891 |
-| A2 | input | 1.624 | 1.534 | 1.702 |
+| A1 | input | 2.033 | 1.944 | 2.115 |
+| A2 | input | 1.690 | 1.600 | 1.765 |
 | B1 | input | 1.617 | 1.533 | 1.691 |
 | Y | output |  |  |  |
 
@@ -43,8 +43,8 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 | tt_025C_1v80 | 0 | 0 | 1 | 9.548 | 1504 | 0.00635 |
 | tt_025C_1v80 | 0 | 1 | 0 | 7.956 | 226.9 | 0.0351 |
 | tt_025C_1v80 | 0 | 1 | 1 | 9.513 | 1504 | 0.00632 |
-| tt_025C_1v80 | 1 | 0 | 0 | 7.888 | 200.4 | 0.0394 |
-| tt_025C_1v80 | 1 | 0 | 1 | 9.555 | 1504 | 0.00635 |
+| tt_025C_1v80 | 1 | 0 | 0 | 7.881 | 200.4 | 0.0393 |
+| tt_025C_1v80 | 1 | 0 | 1 | 9.548 | 1504 | 0.00635 |
 | tt_025C_1v80 | 1 | 1 | 0 | 16.16 | 121 | 0.134 |
 | tt_025C_1v80 | 1 | 1 | 1 | 4.257 | 1501 | 0.00284 |
 | ss_100C_1v60 | 0 | 0 | 0 | 2519 | 4625 | 0.545 |
@@ -55,12 +55,12 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 | ss_100C_1v60 | 1 | 0 | 1 | 1522 | 2379 | 0.64 |
 | ss_100C_1v60 | 1 | 1 | 0 | 4295 | 4745 | 0.905 |
 | ss_100C_1v60 | 1 | 1 | 1 | 1513 | 2305 | 0.656 |
-| ff_n40C_1v95 | 0 | 0 | 0 | 0.621 | 3.232 | 0.192 |
-| ff_n40C_1v95 | 0 | 0 | 1 | 0.3795 | 4843 | 7.84e-05 |
-| ff_n40C_1v95 | 0 | 1 | 0 | 1.204 | 6.263 | 0.192 |
+| ff_n40C_1v95 | 0 | 0 | 0 | 0.621 | 3.234 | 0.192 |
+| ff_n40C_1v95 | 0 | 0 | 1 | 0.3865 | 4843 | 7.98e-05 |
+| ff_n40C_1v95 | 0 | 1 | 0 | 1.204 | 6.262 | 0.192 |
 | ff_n40C_1v95 | 0 | 1 | 1 | 0.4284 | 4843 | 8.85e-05 |
-| ff_n40C_1v95 | 1 | 0 | 0 | 0.9337 | 5.439 | 0.172 |
-| ff_n40C_1v95 | 1 | 0 | 1 | 0.2619 | 4843 | 5.41e-05 |
+| ff_n40C_1v95 | 1 | 0 | 0 | 0.9407 | 5.437 | 0.173 |
+| ff_n40C_1v95 | 1 | 0 | 1 | 0.2688 | 4843 | 5.55e-05 |
 | ff_n40C_1v95 | 1 | 1 | 0 | 0.4474 | 208.7 | 0.00214 |
 | ff_n40C_1v95 | 1 | 1 | 1 | -0.07236 | 4843 | -1.49e-05 |
 
@@ -70,7 +70,7 @@ The margin is the peer's current less ours, in the state where it is least.
 |---|---|---|
 | tt_025C_1v80 | 104.9 | 1 1 0 |
 | ss_100C_1v60 | 450.2 | 1 1 0 |
-| ff_n40C_1v95 | 2.611 | 0 0 0 |
+| ff_n40C_1v95 | 2.612 | 0 0 0 |
 
 ## Timing
 
@@ -80,15 +80,15 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A1 to Y | negative unate | tt_025C_1v80 | 300.3 | 115.7 | 274.5 | 85.0 |
-| A1 to Y | negative unate | ss_100C_1v60 | 590.8 | 215.1 | 572.1 | 184.4 |
-| A1 to Y | negative unate | ff_n40C_1v95 | 188.5 | 76.4 | 162.8 | 62.4 |
-| A2 to Y | negative unate | tt_025C_1v80 | 332.9 | 116.1 | 302.3 | 83.2 |
-| A2 to Y | negative unate | ss_100C_1v60 | 653.2 | 224.0 | 622.4 | 184.2 |
-| A2 to Y | negative unate | ff_n40C_1v95 | 208.2 | 76.5 | 180.9 | 56.8 |
+| A1 to Y | negative unate | tt_025C_1v80 | 302.8 | 116.6 | 274.6 | 85.0 |
+| A1 to Y | negative unate | ss_100C_1v60 | 595.5 | 217.5 | 572.2 | 184.7 |
+| A1 to Y | negative unate | ff_n40C_1v95 | 190.2 | 76.9 | 162.8 | 62.3 |
+| A2 to Y | negative unate | tt_025C_1v80 | 330.9 | 115.4 | 302.3 | 83.2 |
+| A2 to Y | negative unate | ss_100C_1v60 | 649.6 | 222.1 | 622.5 | 184.1 |
+| A2 to Y | negative unate | ff_n40C_1v95 | 206.9 | 76.2 | 180.9 | 56.8 |
 | B1 to Y | negative unate | tt_025C_1v80 | 303.3 | 84.3 | 302.3 | 62.5 |
-| B1 to Y | negative unate | ss_100C_1v60 | 597.9 | 132.6 | 622.4 | 97.9 |
-| B1 to Y | negative unate | ff_n40C_1v95 | 191.9 | 55.7 | 180.5 | 55.1 |
+| B1 to Y | negative unate | ss_100C_1v60 | 597.8 | 132.6 | 622.4 | 97.9 |
+| B1 to Y | negative unate | ff_n40C_1v95 | 191.8 | 55.7 | 180.5 | 55.1 |
 
 ### sky130_fd_sc_hd__a21oi_1
 

@@ -14,7 +14,7 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 3.009 | 2.840 | 3.148 |
+| A | input | 3.228 | 3.059 | 3.367 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.
@@ -35,7 +35,7 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 | tt_025C_1v80 | 1 | 18.28 | 3008 | 0.00608 |
 | ss_100C_1v60 | 0 | 1351 | 6517 | 0.207 |
 | ss_100C_1v60 | 1 | 1604 | 1966 | 0.816 |
-| ff_n40C_1v95 | 0 | 1.315 | 6.279 | 0.209 |
+| ff_n40C_1v95 | 0 | 1.315 | 6.288 | 0.209 |
 | ff_n40C_1v95 | 1 | 0.8839 | 9686 | 9.13e-05 |
 
 The margin is the peer's current less ours, in the state where it is least.
@@ -44,7 +44,7 @@ The margin is the peer's current less ours, in the state where it is least.
 |---|---|---|
 | tt_025C_1v80 | 219.5 | 0 |
 | ss_100C_1v60 | 361.3 | 1 |
-| ff_n40C_1v95 | 4.964 | 0 |
+| ff_n40C_1v95 | 4.973 | 0 |
 
 ## Timing
 
@@ -54,9 +54,9 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | negative unate | tt_025C_1v80 | 144.9 | 75.5 | 109.4 | 51.1 |
-| A to Y | negative unate | ss_100C_1v60 | 244.9 | 119.3 | 222.7 | 72.8 |
-| A to Y | negative unate | ff_n40C_1v95 | 106.9 | 47.8 | 75.4 | 45.3 |
+| A to Y | negative unate | tt_025C_1v80 | 145.6 | 75.8 | 109.6 | 51.1 |
+| A to Y | negative unate | ss_100C_1v60 | 246.6 | 120.0 | 223.1 | 72.8 |
+| A to Y | negative unate | ff_n40C_1v95 | 107.3 | 48.0 | 75.5 | 45.3 |
 
 ### sky130_fd_sc_hd__inv_2
 

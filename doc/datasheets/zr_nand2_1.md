@@ -16,8 +16,8 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 1.877 | 1.793 | 1.948 |
-| B | input | 1.679 | 1.591 | 1.750 |
+| A | input | 2.129 | 2.044 | 2.199 |
+| B | input | 1.721 | 1.633 | 1.792 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.
@@ -34,16 +34,16 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 
 | Corner | A | B | zr_nand2_1 (fA) | sky130_fd_sc_hd__nand2_1 (fA) | Ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 0 | 1.351 | 9.816 | 0.138 |
+| tt_025C_1v80 | 0 | 0 | 1.351 | 9.779 | 0.138 |
 | tt_025C_1v80 | 0 | 1 | 3.964 | 113.8 | 0.0348 |
-| tt_025C_1v80 | 1 | 0 | 3.854 | 87.27 | 0.0442 |
+| tt_025C_1v80 | 1 | 0 | 3.854 | 87.33 | 0.0441 |
 | tt_025C_1v80 | 1 | 1 | 18.28 | 3008 | 0.00608 |
 | ss_100C_1v60 | 0 | 0 | 1259 | 2135 | 0.59 |
 | ss_100C_1v60 | 0 | 1 | 1260 | 4095 | 0.308 |
 | ss_100C_1v60 | 1 | 0 | 2561 | 4272 | 0.599 |
 | ss_100C_1v60 | 1 | 1 | 1604 | 1965 | 0.816 |
-| ff_n40C_1v95 | 0 | 0 | 0.1096 | 0.1145 | not printed |
-| ff_n40C_1v95 | 0 | 1 | 0.706 | 3.136 | 0.225 |
+| ff_n40C_1v95 | 0 | 0 | 0.1166 | 0.1145 | not printed |
+| ff_n40C_1v95 | 0 | 1 | 0.699 | 3.149 | 0.222 |
 | ff_n40C_1v95 | 1 | 0 | 0.5401 | 2.318 | 0.233 |
 | ff_n40C_1v95 | 1 | 1 | 0.8908 | 9686 | 9.2e-05 |
 
@@ -53,9 +53,9 @@ The margin is the peer's current less ours, in the state where it is least.
 
 | Corner | Margin (fA) | In state (A B) |
 |---|---|---|
-| tt_025C_1v80 | 8.465 | 0 0 |
+| tt_025C_1v80 | 8.427 | 0 0 |
 | ss_100C_1v60 | 361.3 | 1 1 |
-| ff_n40C_1v95 | 0.004879 | 0 0 |
+| ff_n40C_1v95 | -0.00206 | 0 0 |
 
 ## Timing
 
@@ -65,12 +65,12 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | negative unate | tt_025C_1v80 | 191.5 | 121.8 | 169.5 | 95.8 |
-| A to Y | negative unate | ss_100C_1v60 | 344.9 | 229.7 | 347.2 | 211.2 |
-| A to Y | negative unate | ff_n40C_1v95 | 135.2 | 80.3 | 108.7 | 68.0 |
-| B to Y | negative unate | tt_025C_1v80 | 206.2 | 122.6 | 182.2 | 94.1 |
-| B to Y | negative unate | ss_100C_1v60 | 371.7 | 239.0 | 369.6 | 211.2 |
-| B to Y | negative unate | ff_n40C_1v95 | 145.0 | 80.4 | 116.9 | 62.5 |
+| A to Y | negative unate | tt_025C_1v80 | 193.0 | 122.9 | 169.6 | 95.7 |
+| A to Y | negative unate | ss_100C_1v60 | 348.7 | 232.4 | 347.4 | 211.3 |
+| A to Y | negative unate | ff_n40C_1v95 | 136.0 | 80.9 | 108.7 | 67.9 |
+| B to Y | negative unate | tt_025C_1v80 | 205.2 | 121.8 | 182.4 | 94.2 |
+| B to Y | negative unate | ss_100C_1v60 | 368.9 | 237.0 | 369.9 | 211.3 |
+| B to Y | negative unate | ff_n40C_1v95 | 144.4 | 80.0 | 117.0 | 62.6 |
 
 ### sky130_fd_sc_hd__nand2_1
 

@@ -16,8 +16,8 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 1.893 | 1.807 | 1.963 |
-| B | input | 1.691 | 1.604 | 1.761 |
+| A | input | 1.689 | 1.603 | 1.760 |
+| B | input | 2.042 | 1.954 | 2.111 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.
@@ -34,26 +34,26 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 
 | Corner | A | B | zr_nor2_1 (fA) | sky130_fd_sc_hd__nor2_1 (fA) | Ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 0 | 7.312 | 226.8 | 0.0322 |
-| tt_025C_1v80 | 0 | 1 | 8.405 | 1504 | 0.00559 |
-| tt_025C_1v80 | 1 | 0 | 9.486 | 69.7 | 0.136 |
-| tt_025C_1v80 | 1 | 1 | 2.894 | 1500 | 0.00193 |
+| tt_025C_1v80 | 0 | 0 | 7.34 | 226.8 | 0.0324 |
+| tt_025C_1v80 | 0 | 1 | 8.44 | 1504 | 0.00561 |
+| tt_025C_1v80 | 1 | 0 | 9.493 | 69.7 | 0.136 |
+| tt_025C_1v80 | 1 | 1 | 2.949 | 1500 | 0.00197 |
 | ss_100C_1v60 | 0 | 0 | 1351 | 6517 | 0.207 |
 | ss_100C_1v60 | 0 | 1 | 2798 | 2368 | 1.18 |
 | ss_100C_1v60 | 1 | 0 | 1522 | 2531 | 0.601 |
 | ss_100C_1v60 | 1 | 1 | 1505 | 2172 | 0.693 |
-| ff_n40C_1v95 | 0 | 0 | 1.322 | 6.288 | 0.21 |
-| ff_n40C_1v95 | 0 | 1 | 0.3849 | 4843 | 7.95e-05 |
+| ff_n40C_1v95 | 0 | 0 | 1.314 | 6.288 | 0.209 |
+| ff_n40C_1v95 | 0 | 1 | 0.378 | 4843 | 7.8e-05 |
 | ff_n40C_1v95 | 1 | 0 | 0.4907 | 117.3 | 0.00418 |
-| ff_n40C_1v95 | 1 | 1 | -0.08853 | 4843 | -1.83e-05 |
+| ff_n40C_1v95 | 1 | 1 | -0.09545 | 4843 | -1.97e-05 |
 
 The margin is the peer's current less ours, in the state where it is least.
 
 | Corner | Margin (fA) | In state (A B) |
 |---|---|---|
-| tt_025C_1v80 | 60.21 | 1 0 |
+| tt_025C_1v80 | 60.2 | 1 0 |
 | ss_100C_1v60 | -430.7 | 0 1 |
-| ff_n40C_1v95 | 4.966 | 0 0 |
+| ff_n40C_1v95 | 4.973 | 0 0 |
 
 ## Timing
 
@@ -63,12 +63,12 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | negative unate | tt_025C_1v80 | 276.2 | 85.6 | 281.5 | 55.6 |
-| A to Y | negative unate | ss_100C_1v60 | 544.0 | 134.9 | 584.7 | 87.6 |
-| A to Y | negative unate | ff_n40C_1v95 | 176.4 | 56.4 | 167.2 | 49.3 |
-| B to Y | negative unate | tt_025C_1v80 | 287.5 | 88.9 | 281.5 | 57.7 |
-| B to Y | negative unate | ss_100C_1v60 | 568.2 | 139.1 | 584.7 | 92.7 |
-| B to Y | negative unate | ff_n40C_1v95 | 179.6 | 60.0 | 167.4 | 51.1 |
+| A to Y | negative unate | tt_025C_1v80 | 268.9 | 84.1 | 273.5 | 54.9 |
+| A to Y | negative unate | ss_100C_1v60 | 527.7 | 132.4 | 568.0 | 85.3 |
+| A to Y | negative unate | ff_n40C_1v95 | 172.3 | 55.1 | 162.4 | 48.7 |
+| B to Y | negative unate | tt_025C_1v80 | 286.7 | 89.2 | 273.4 | 56.3 |
+| B to Y | negative unate | ss_100C_1v60 | 569.6 | 139.8 | 568.0 | 90.1 |
+| B to Y | negative unate | ff_n40C_1v95 | 178.6 | 59.9 | 162.5 | 50.2 |
 
 ### sky130_fd_sc_hd__nor2_1
 
