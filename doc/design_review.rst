@@ -226,9 +226,9 @@ small solver and ngspice runs of its own.
    * - C3. The design document still put the zr_nand2_1 row at ff_n40C_1v95 on ``signoff/pending`` at -0.0003 fA,
        where the nine-site cell met it at +0.0049 fA
      - low
-     - The document gives the margin of the cell as drawn and says that it lies inside the cell's balance of
-       0.09 fA. The via map that gives each port its own track reads -0.0021 fA, so the row is on
-       ``signoff/pending`` again, decided by round-off
+     - The document gives the margin of the cell as drawn (+0.0049 fA) and says that it lies inside the cell's
+       balance of 0.09 fA, so the row is decided by round-off. One via map on the way read -0.0021 fA, and the
+       row stood on ``signoff/pending`` while it did
      - ``signoff run`` (spec: leak_zr_nand2_1)
    * - C4. ``build/extracted/zr_base.spice`` was left from the three-pair base, because the build extracted only
        the cells that it characterises
@@ -249,3 +249,40 @@ options keeps NAND3 or NOR3 beside the five functions, the signal diffusion of e
 (3.0024 um2), the column areas against the extracted AD and AS, the dummies touching only rails, a DC truth
 table of every configuration after extraction, and the area ratios. It did not check the unsat verdicts at the
 0.46 um pitch beyond the tool, nor run DRC, the XOR or pin access of its own.
+
+The review of the changes that answered it (each port on a met2 track of its own, and the frozen base keeping
+BUF_2), made by another reviewer who had no part in them, from the commit, the architecture, the design
+document and runs of the tool of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - D1. zr_nor2_1 offered A and Y on the met2 track at x = 3.91 um, because the rule held each port to the
+       track it chose but let another port's lines reach that track too, and the LEF pin is all of the net's
+       metal
+     - medium
+     - A port is on a track exactly where a pin conductor over the track carries it, and a track takes one
+       port. The study was run again, and every port of the five configurations now has a track that no other
+       port of its cell reaches
+     - ``tests/test_viamap.tcl`` (viamap/frozen_ports_own_tracks, on every configuration of the committed base,
+       and viamap/pins_on_own_tracks)
+   * - D2. Keeping BUF_2 cost zr_inv_2, zr_buf_1 and zr_nor2_1 two contacts each and put several pins on whole
+       lines, which the documents did not say
+     - low
+     - Under the corrected track rule the options fixed with BUF_2 give every configuration the same signal
+       diffusion, the same whole lines (L2 to L5) and no more contacts than the options for the five alone
+       (zr_inv_2 one fewer). That comparison was a run of the tool outside the study, so the study does not
+       repeat it
+     - ``tclsh fabric/main.tcl`` (the via maps) and the comparison run
+   * - D3. The study tries only the first order of a further function that fits beside the five, while its
+       comment read as if every order were tried
+     - low
+     - The comment and the design document say that only the first fitting order is tried. No case fails
+       today, because BUF_2 has one order
+     - None (a statement of what the study does)
+

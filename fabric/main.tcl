@@ -267,8 +267,9 @@ if {$chosen eq ""} {
 }
 
 # The chosen base's options are fixed for the five functions and for the further functions that fit beside
-# them, each in the first order that does, taken in the table's order while they fit together. The signal
-# diffusion of the five is the first objective and the li1 options the second.
+# them, taken in the table's order while they fit together. Of a function's orders only the first that fits
+# beside the five is tried. The signal diffusion of the five is the first objective and the li1 options the
+# second.
 set base [describe [dict get $bases $chosen] $chosen]
 set handle [open [file join $folder chosen] w]
 puts $handle $chosen

@@ -725,8 +725,9 @@ proc viamap::target_model {base target tag} {
         lappend lines "(assert (=> (not [viamap::symbol $tag used $first]) (and [join $idle])))"
     }
 
-    # A pin on every signal net, each on a met2 track of its own: the port's pin is a conductor marked pin that
-    # covers the track, so that no two ports of a cell leave their pins on one track.
+    # A pin on every signal net, each on a met2 track of its own. A port is on a track exactly where a conductor
+    # marked pin that covers the track carries it, because the LEF pin is all of the net's metal, and a track
+    # takes one port at most.
     set pinned [concat [dict get $target inputs] [dict get $target outputs]]
     set tracks [dict create]
     set by_track [dict create]
@@ -742,7 +743,7 @@ proc viamap::target_model {base target tag} {
         set choices {}
         dict for {track terms} $reaches {
             set choice [viamap::symbol $tag pin $port $track]
-            lappend lines "(declare-const $choice Bool)" "(assert (=> $choice [viamap::any $terms]))"
+            lappend lines "(declare-const $choice Bool)" "(assert (= $choice [viamap::any $terms]))"
             lappend choices $choice
             dict lappend by_track $track $choice
             dict set tracks $choice [list $port $track]

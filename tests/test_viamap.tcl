@@ -861,6 +861,24 @@ proc viamap_test::pins_on {base columns} {
     return $base
 }
 
+# every pin conductor that carries a port counts, because the LEF pin is all of the net's metal
+proc viamap_test::one_port_a_track {base result ports} {
+    set nets [dict get [lindex [dict get $result targets] 0] nets]
+    set holder [dict create]
+    dict for {name net} $nets {
+        set conductor [dict get $base conductors $name]
+        if {$net ni $ports || ![dict exists $conductor pin] || ![dict get $conductor pin]} {
+            continue
+        }
+        foreach track [viamap::tracks [lindex [dict get $conductor rects] 0]] {
+            if {[dict exists $holder $track] && [dict get $holder $track] ne $net} {
+                error "[dict get $holder $track] and $net both reach the track at x = $track"
+            }
+            dict set holder $track $net
+        }
+    }
+}
+
 case viamap/pins_on_own_tracks {
     set base [viamap_test::chosen_base]
     set nand2 [viamap::read_netlist [file join cells zr_nand2_1.spice]]
@@ -871,6 +889,16 @@ case viamap/pins_on_own_tracks {
     set tracks [dict get [lindex [dict get $result targets] 0] tracks]
     expect {[lsort [dict keys $tracks]] eq {A B Y}} $tracks
     expect {[llength [lsort -unique [dict values $tracks]]] == 3} $tracks
+    viamap_test::one_port_a_track [viamap_test::pins_on $base {3 4 5}] $result {A B Y}
+}
+
+# the five configurations of the frozen base, each port on a track that no other port of its cell reaches
+case viamap/frozen_ports_own_tracks {
+    set base [viamap::read_description [file join fabric zr_base.tcl]]
+    dict for {cell configuration} [dict get $base configurations] {
+        set result [dict create targets [list [dict create nets [dict get $configuration nets]]]]
+        viamap_test::one_port_a_track $base $result [concat [dict get $configuration inputs] [dict get $configuration outputs]]
+    }
 }
 
 case viamap/tracks_inside_limit {

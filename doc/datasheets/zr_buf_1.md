@@ -54,9 +54,9 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A to X | positive unate | tt_025C_1v80 | 206.7 | 194.1 | 163.8 | 64.1 |
-| A to X | positive unate | ss_100C_1v60 | 402.8 | 353.1 | 336.2 | 128.2 |
-| A to X | positive unate | ff_n40C_1v95 | 127.8 | 135.5 | 103.1 | 42.6 |
+| A to X | positive unate | tt_025C_1v80 | 207.1 | 194.2 | 164.5 | 64.2 |
+| A to X | positive unate | ss_100C_1v60 | 403.5 | 353.3 | 337.6 | 128.5 |
+| A to X | positive unate | ff_n40C_1v95 | 128.0 | 135.6 | 103.6 | 42.7 |
 
 ### sky130_fd_sc_hd__buf_1
 

@@ -16,8 +16,8 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 1.689 | 1.603 | 1.760 |
-| B | input | 2.042 | 1.954 | 2.111 |
+| A | input | 2.144 | 2.057 | 2.214 |
+| B | input | 1.733 | 1.646 | 1.803 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.
@@ -34,26 +34,26 @@ Leakage is the current that the supplies VPWR and VPB deliver in each input stat
 
 | Corner | A | B | zr_nor2_1 (fA) | sky130_fd_sc_hd__nor2_1 (fA) | Ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 0 | 7.34 | 226.8 | 0.0324 |
-| tt_025C_1v80 | 0 | 1 | 8.44 | 1504 | 0.00561 |
-| tt_025C_1v80 | 1 | 0 | 9.493 | 69.7 | 0.136 |
-| tt_025C_1v80 | 1 | 1 | 2.949 | 1500 | 0.00197 |
+| tt_025C_1v80 | 0 | 0 | 7.312 | 226.8 | 0.0322 |
+| tt_025C_1v80 | 0 | 1 | 8.405 | 1504 | 0.00559 |
+| tt_025C_1v80 | 1 | 0 | 9.486 | 69.7 | 0.136 |
+| tt_025C_1v80 | 1 | 1 | 2.894 | 1500 | 0.00193 |
 | ss_100C_1v60 | 0 | 0 | 1351 | 6517 | 0.207 |
 | ss_100C_1v60 | 0 | 1 | 2798 | 2368 | 1.18 |
 | ss_100C_1v60 | 1 | 0 | 1522 | 2531 | 0.601 |
 | ss_100C_1v60 | 1 | 1 | 1505 | 2172 | 0.693 |
-| ff_n40C_1v95 | 0 | 0 | 1.314 | 6.288 | 0.209 |
-| ff_n40C_1v95 | 0 | 1 | 0.378 | 4843 | 7.8e-05 |
+| ff_n40C_1v95 | 0 | 0 | 1.322 | 6.288 | 0.21 |
+| ff_n40C_1v95 | 0 | 1 | 0.3849 | 4843 | 7.95e-05 |
 | ff_n40C_1v95 | 1 | 0 | 0.4907 | 117.3 | 0.00418 |
-| ff_n40C_1v95 | 1 | 1 | -0.09545 | 4843 | -1.97e-05 |
+| ff_n40C_1v95 | 1 | 1 | -0.08853 | 4843 | -1.83e-05 |
 
 The margin is the peer's current less ours, in the state where it is least.
 
 | Corner | Margin (fA) | In state (A B) |
 |---|---|---|
-| tt_025C_1v80 | 60.2 | 1 0 |
+| tt_025C_1v80 | 60.21 | 1 0 |
 | ss_100C_1v60 | -430.7 | 0 1 |
-| ff_n40C_1v95 | 4.973 | 0 0 |
+| ff_n40C_1v95 | 4.966 | 0 0 |
 
 ## Timing
 
@@ -63,12 +63,12 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | negative unate | tt_025C_1v80 | 268.9 | 84.1 | 273.5 | 54.9 |
-| A to Y | negative unate | ss_100C_1v60 | 527.7 | 132.4 | 568.0 | 85.3 |
-| A to Y | negative unate | ff_n40C_1v95 | 172.3 | 55.1 | 162.4 | 48.7 |
-| B to Y | negative unate | tt_025C_1v80 | 286.7 | 89.2 | 273.4 | 56.3 |
-| B to Y | negative unate | ss_100C_1v60 | 569.6 | 139.8 | 568.0 | 90.1 |
-| B to Y | negative unate | ff_n40C_1v95 | 178.6 | 59.9 | 162.5 | 50.2 |
+| A to Y | negative unate | tt_025C_1v80 | 279.2 | 86.4 | 281.8 | 55.4 |
+| A to Y | negative unate | ss_100C_1v60 | 551.7 | 136.3 | 585.3 | 87.5 |
+| A to Y | negative unate | ff_n40C_1v95 | 177.8 | 56.9 | 167.4 | 49.2 |
+| B to Y | negative unate | tt_025C_1v80 | 285.5 | 88.4 | 281.8 | 57.9 |
+| B to Y | negative unate | ss_100C_1v60 | 562.7 | 138.1 | 585.3 | 92.9 |
+| B to Y | negative unate | ff_n40C_1v95 | 178.6 | 59.6 | 167.5 | 51.3 |
 
 ### sky130_fd_sc_hd__nor2_1
 

@@ -23,7 +23,7 @@ Each function alone, all five on one choice of the base's options, the least sig
 | strip7 | 7 sites, 4 pairs in one strip at 0.46 um, the columns on site centres under met1 lines | 4 | 7 | 7 | 7.6636 | sat | unsat | unsat | unsat | unsat | unsat | - | zr_buf_1 and zr_nand2_1 and zr_nor2_1 and zr_aoi21_1 (alone) |
 | strip7wide | 7 sites, 3 pairs in one strip at 0.69 um, the columns under met1 lines | 3 | 5 | 7 | 7.6636 | sat | sat | sat | sat | sat | unsat | - | zr_aoi21_1 (left out, the other four fit) |
 | islands6 | 6 sites, a lone pair beside a strip of two pairs, all at 0.46 um | 3 | 5 | 6 | 6.5688 | unsat | unsat | unsat | unsat | unsat | unsat | - | every function (alone) |
-| islands7 | 7 sites, a lone pair beside a strip of two pairs, all at 0.69 um (the three-pair base built first) | 3 | 5 | 7 | 7.6636 | sat | sat | sat | sat | sat | unsat | - | zr_inv_2 or zr_buf_1 or zr_nor2_1 or zr_aoi21_1 (left out, the other four fit) |
+| islands7 | 7 sites, a lone pair beside a strip of two pairs, all at 0.69 um (the three-pair base built first) | 3 | 5 | 7 | 7.6636 | sat | sat | sat | sat | sat | unsat | - | zr_aoi21_1 (left out, the other four fit) |
 | strip6wide | 6 sites, 3 pairs in one strip at 0.69 um, the columns under met1 lines | 3 | 4 | 6 | 6.5688 | sat | sat | sat | sat | unsat | unsat | - | zr_aoi21_1 (alone) |
 | islands7narrow | 7 sites, two strips of two pairs, all at 0.46 um | 4 | 6 | 7 | 7.6636 | unsat | unsat | unsat | unsat | unsat | unsat | - | every function (alone) |
 | lone3 | 9 sites, a lone pair beside a strip of three pairs, all at 0.69 um | 4 | 6 | 9 | 9.8532 | sat | sat | sat | sat | sat | sat | 3.0024 | - |
@@ -57,9 +57,9 @@ That is 1.969 times the area of sky130_fd_sc_hd__a21oi_1 (5.0048 um2, from the k
 Each configuration's contacts, as the tool placed them on the frozen base (least signal diffusion, then fewest contacts), and its diffusion on signal nets.
 
 - zr_inv_2 (0.3816 um2): N1_line, N1_rail, N2_rail, N3_rail, N4_line, N5_rail, N6_line, N6_rail, P1_rail, P2_rail, P3_rail, P4_line, P5_rail, P6_rail, V1_G1_gate, V1_G2_gate, V1_G3_gate, V1_G4_gate, V1_L1lo_up, V1_L5lo_up, V1_L6lo_up
-- zr_buf_1 (0.5904 um2): N1_rail, N2_line, N3_line, N4_rail, N5_line, N5_rail, N6_line, N6_rail, P1_rail, P2_line, P3_line, P4_rail, P5_rail, P6_rail, V1_G1_gate, V1_G3_gate, V1_G4_gate, V1_L1lo_up, V1_L5lo_up, V1_L6lo_up, V2_G2_gate, V2_L2hi_up
+- zr_buf_1 (0.5904 um2): N1_rail, N2_line, N3_line, N4_line, N4_rail, N5_rail, N6_line, N6_rail, P1_rail, P2_line, P3_line, P4_rail, P5_rail, P6_rail, V1_G1_gate, V1_G3_gate, V1_G4_gate, V1_L1lo_up, V1_L4lo_up, V1_L6lo_up, V2_G2_gate, V2_L2hi_up
 - zr_nand2_1 (0.5274 um2): N1_line, N1_rail, N2_rail, N3_line, N5_rail, N6_line, N6_rail, P1_rail, P2_rail, P3_rail, P4_line, P5_rail, P6_rail, V1_G1_gate, V1_G2_gate, V1_G4_gate, V1_L1lo_up, V1_L5lo_up, V1_L6lo_up, V2_G3_gate, V2_L3hi_up, V2_L4hi_up, V2_L6hi_up
-- zr_nor2_1 (0.5310 um2): N1_line, N1_rail, N2_line, N2_rail, N3_rail, N4_rail, N5_line, N6_rail, P1_rail, P2_rail, P3_rail, P4_rail, P6_line, V1_G1_gate, V1_G3_gate, V1_G4_gate, V1_L1lo_up, V1_L4lo_up, V1_L6lo_up, V2_G2_gate, V2_L2hi_up, V2_L5hi_up, V2_L6hi_up
+- zr_nor2_1 (0.5310 um2): N1_line, N1_rail, N2_rail, N3_rail, N4_line, N5_rail, N6_line, N6_rail, P1_rail, P2_rail, P3_line, P5_rail, P6_rail, V1_G1_gate, V1_G2_gate, V1_G4_gate, V1_L1lo_up, V1_L5lo_up, V1_L6lo_up, V2_G3_gate, V2_L3hi_up, V2_L4hi_up, V2_L6hi_up
 - zr_aoi21_1 (0.9720 um2): N1_rail, N2_line, N3_line, N5_rail, N6_line, N6_rail, P1_line, P2_line, P3_rail, P4_line, P5_rail, P6_rail, V1_G1_gate, V1_G2_gate, V1_G4_gate, V1_L1lo_up, V1_L2lo_up, V1_L3lo_up, V1_L5lo_up, V1_L6lo_up, V2_G3_gate, V2_L1hi_up, V2_L4hi_up, V2_L6hi_up
 
 Each signal pin is a met1 line, reached at a met2 track (x) and a met1 track (y) inside it, the lowest point where a via1 and its met1 keep the met1 spacing from the rails' branches and the other lines.
@@ -72,14 +72,14 @@ Each signal pin is a met1 line, reached at a met2 track (x) and a met1 track (y)
 | zr_buf_1 | X | L3hi | 1.610 | 1.530 |
 | zr_nand2_1 | A | L5hi | 2.990 | 1.530 |
 | zr_nand2_1 | B | L6hi | 3.910 | 1.530 |
-| zr_nand2_1 | Y | L4hi | 2.530 | 1.530 |
-| zr_nor2_1 | A | L6lo | 3.910 | 0.850 |
-| zr_nor2_1 | B | L4hi | 2.530 | 1.530 |
-| zr_nor2_1 | Y | L5hi | 2.990 | 1.530 |
+| zr_nand2_1 | Y | L3hi | 1.610 | 1.530 |
+| zr_nor2_1 | A | L5hi | 2.990 | 1.530 |
+| zr_nor2_1 | B | L6hi | 3.910 | 1.530 |
+| zr_nor2_1 | Y | L3hi | 1.610 | 1.530 |
 | zr_aoi21_1 | A1 | L5hi | 2.990 | 1.530 |
 | zr_aoi21_1 | A2 | L6hi | 3.910 | 1.530 |
 | zr_aoi21_1 | B1 | L1lo | 0.230 | 0.850 |
-| zr_aoi21_1 | Y | L3hi | 1.610 | 1.530 |
+| zr_aoi21_1 | Y | L2hi | 1.150 | 1.530 |
 
 The names of the contact sites read as follows. N3_rail joins column N3 to VGND and P3_rail column P3 to VPWR. N3_line and P3_line join a column to the lower or upper part of the line over it. V1_G2_gate is the poly licon of gate G2 on level 1, and V2_L4hi_up the mcon from a level-2 piece to the line L4hi above it. The whole geometry of the frozen base is in fabric/zr_base.tcl.
 
