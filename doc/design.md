@@ -50,14 +50,14 @@ The base is the architecture's template of four P/N pairs under six met1 lines. 
 it as six sites at a 0.46 um contacted pitch, and the via-map study showed that no base at that pitch realises
 more than INV_2, so the pitch is 0.69 um. The library was first built on a three-pair, seven-site base
 (`islands7` in the study), which realised the five functions while two ports of a cell could share a met2
-track, but is not the template. Now that each port takes a track of its own, it no longer realises all five. The study now tries the
-four-pair, six-line bases of the family and takes the smallest that realises all five functions on one choice
-of its options. The design review table gives the review of both changes.
+track, but is not the template. Now that each port takes a track of its own, it no longer realises all five.
+The study tries the four-pair, six-line bases of the family and takes the smallest that realises all five
+functions on one choice of its options. The design review table gives the review of both changes.
 
 The built base (`lone3`) is nine sites wide (4.14 um, 9.8532 um2). Its four pairs stand at a 0.69 um contacted
 pitch. A lone pair (gate at x = 0.69 um) stands beside a strip of three pairs that share their inner columns
-(gates at 2.07, 2.76 and 3.45 um). The six source and drain columns sit at x = 0.345, 1.035, 1.725, 2.415, 3.105
-and 3.795 um, each under its own met1 line.
+(gates at 2.07, 2.76 and 3.45 um). The six source and drain columns sit at x = 0.345, 1.035, 1.725, 2.415,
+3.105 and 3.795 um, each under its own met1 line.
 
 | Part | Fixed in the base |
 |---|---|
@@ -66,15 +66,15 @@ and 3.795 um, each under its own met1 line.
 | met1 | the rails with a branch over each column end, and a line over each column, whole or split into a lower and an upper part |
 | npc | one rectangle over all the licon sites of each gate |
 
-A configuration adds only poly licons and mcons, chosen from 42 sites. Each column reaches its rail through
-an mcon on the rail's branch, and its line through an mcon at the line's end. A gate reaches a li1 level
-through a poly licon on its pad, and a level reaches a line through an mcon. The met1 lines over the columns
-are the pins, each covering a met2 track 0.03 um inside its edges, so that a router can land on a pin's own
-line rather than on a li1 point beside another line. Each port of a cell has its pin on a met2 track of its own, so that two inputs never have to leave one
-track in opposite directions. The study gives each pin the lowest track point where a
-via1 and its met1 keep 0.14 um from the rails' branches and the other lines, which is y = 0.85 um on a lower
-line, because a via1 at y = 0.51 um would bring its met1 within 0.085 um of the rail branch under the line. No
-block has been routed with these cells yet.
+A configuration adds only poly licons and mcons, chosen from 42 sites. Each column reaches its rail through an
+mcon on the rail's branch, and its line through an mcon at the line's end. A gate reaches a li1 level through a
+poly licon on its pad, and a level reaches a line through an mcon. The met1 lines over the columns are the
+pins, each covering a met2 track 0.03 um inside its edges, so that a router can land on a pin's own line rather
+than on a li1 point beside another line. Each port of a cell has its pin on a met2 track of its own, so that
+two inputs never have to leave one track in opposite directions. The study gives each pin the lowest track
+point where a via1 and its met1 keep 0.14 um from the rails' branches and the other lines, which is y = 0.85 um
+on a lower line, because a via1 at y = 0.51 um would bring its met1 within 0.085 um of the rail branch under
+the line. No block has been routed with these cells yet.
 
 The lines are 0.29 um wide, and every column lies 0.115 um from a met2 track, so each line covers its track
 with 0.03 um to spare. A gate's li1 piece that has a licon site reaches 0.08 um past the licon on two opposite
@@ -89,19 +89,18 @@ acceptance compares it.
 ### Choosing the base
 
 Of the four-pair, six-line bases that realise all five functions, the study takes the one of fewest sites.
-Between bases of equal width it takes the one with the least diffusion on signal nets, because at
-ss_100C_1v60 the sleep leakage of these cells is mostly drain junction current, then the one with fewer li1
-options. Two nine-site bases realise all five, the lone pair beside a strip of three and its mirror image
-(`three_lone`), and both reach the same least signal diffusion (3.0024 um2 over the five configurations) and
-the same li1 options, so the one listed first is taken. A strip of four, and two strips of two, realise every
-function but AOI21. At eight sites a lone pair at 0.46 or 0.50 um beside a strip of three at 0.69 or 0.68 um
-realises each function alone, but NAND2 and AOI21 can't share one choice of options: leaving out either one
-lets the other four fit, and the two alone together are unsat. The same holds with the lines split into four
-parts, with li1 level 2 moved 0.14 um higher and with lines 0.30 um wide, which are the other options of the
-family that fit eight sites. No base of the family fits eight sites with both islands at 0.69 um. A lone pair and a
-strip of three need 3.88 um from side to side (0.98 and 2.36 um of diffusion, 0.27 um between them and
-0.135 um to each side), more than the 3.68 um of eight sites. The study's report
-gives every verdict and figure.
+Between bases of equal width it takes the one with the least diffusion on signal nets, because at ss_100C_1v60
+the sleep leakage of these cells is mostly drain junction current, then the one with fewer li1 options. Two
+nine-site bases realise all five, the lone pair beside a strip of three and its mirror image (`three_lone`),
+and both reach the same least signal diffusion (3.0024 um2 over the five configurations) and the same li1
+options, so the one listed first is taken. A strip of four, and two strips of two, realise every function but
+AOI21. At eight sites a lone pair at 0.46 or 0.50 um beside a strip of three at 0.69 or 0.68 um realises each
+function alone, but NAND2 and AOI21 can't share one choice of options: leaving out either one lets the other
+four fit, and the two alone together are unsat. The same holds with the lines split into four parts, with li1
+level 2 moved 0.14 um higher and with lines 0.30 um wide, which are the other options of the family that fit
+eight sites. No base of the family fits eight sites with both islands at 0.69 um. A lone pair and a strip of
+three need 3.88 um from side to side (0.98 and 2.36 um of diffusion, 0.27 um between them and 0.135 um to each
+side), more than the 3.68 um of eight sites. The study's report gives every verdict and figure.
 
 The tool places each configuration on the frozen base with the least signal diffusion first and the fewest
 contacts second. A column between two gates is 0.52 um long at the nfets and 0.54 um at the pfets, an end
@@ -121,21 +120,21 @@ Every logic cell is 9.8532 um2, 2.625 times the area of sky130_fd_sc_hd's inv_2,
 1.969 times its a21oi_1, as `signoff run` prints in its goals. The three-pair base was 7.6636 um2, so the
 fourth pair and sixth line cost two sites. What they buy is a spare that takes more than the gate it replaces:
 on the frozen base, with contacts alone, it also realises BUF_2. The study fixes the base's options for the
-five functions together with every further function that fits beside them, taken in the order of its table
-and each in the first of its orders that fits, and BUF_2 is the one that does. In a run of the tool outside the
+five functions together with every further function that fits beside them, taken in the order of its table and
+each in the first of its orders that fits, and BUF_2 is the one that does. In a run of the tool outside the
 study, the options fixed with BUF_2 gave the five configurations the same signal diffusion, the same whole
-lines and no more contacts than the options for the five alone. With its options
-still open the base also realises NAND3, NOR3 and OAI21 (with its parallel nfets at VGND, as the kit's
-o21ai_1), but none of the three fits beside the five on one choice of options, and it realises AOI22, OAI22,
-AOI211 and OAI211 in no order of their series devices (the study's table of further functions).
+lines and no more contacts than the options for the five alone. With its options still open the base also
+realises NAND3, NOR3 and OAI21 (with its parallel nfets at VGND, as the kit's o21ai_1), but none of the three
+fits beside the five on one choice of options, and it realises AOI22, OAI22, AOI211 and OAI211 in no order of
+their series devices (the study's table of further functions).
 
 ### Unused pairs
 
 A function that needs fewer than four pairs leaves the others as dummies. A dummy's gate is tied to VGND and
-its source and drain to their rails, so that it touches only rail columns and adds no junction on a signal
-net. The N device of a dummy has every terminal on VGND, and the P device its gate on VGND and its source and
-drain on VPWR. The schematics name every device, the dummies included, and LVS passes on them. The via-map
-tool states the same rule for every pair that a function leaves unused, so the study asks each base about the
+its source and drain to their rails, so that it touches only rail columns and adds no junction on a signal net.
+The N device of a dummy has every terminal on VGND, and the P device its gate on VGND and its source and drain
+on VPWR. The schematics name every device, the dummies included, and LVS passes on them. The via-map tool
+states the same rule for every pair that a function leaves unused, so the study asks each base about the
 function alone, and a base with fewer pairs than a schematic can still be compared.
 
 ### Via-map tool
@@ -147,8 +146,8 @@ study over the bases of `fabric/bases.tcl`, each base in a process of its own. I
 options once for the five functions and the further functions that fit beside them, places each function with
 its least signal diffusion and fewest contacts, and writes `fabric/zr_base.tcl` and the study's report. The
 tool gives each port of a cell a met2 track of its own. On this machine (8 cores, six of them given to the
-study) `make fabric` took 5 min 43 s of wall time and 17 min 54 s of CPU time. The layout procs
-in `layout/base.tcl` draw every cell of the base from that file.
+study) `make fabric` took 4 min 36 s of wall time and 15 min 8 s of CPU time. The layout procs in
+`layout/base.tcl` draw every cell of the base from that file.
 
 ### XOR acceptance
 
