@@ -58,8 +58,8 @@ that the part which covers the finding comes later, and the part is listed in ``
      - The leakage bench's leak_zr_base row in ``signoff run``, and its second pass at 1e17 ohm, which prints
        the shunts' share of every figure (zr_base_shunt_fa)
 
-The second round of the architecture's review, made when the plan moved the base to its template of four pairs
-and six met1 lines, by a reviewer who had only the requirements and the revised plan.
+The second round of the architecture's review, made when the architecture moved the base to its template of four
+pairs and six met1 lines, by a reviewer who had only the requirements and the revised architecture.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ and six met1 lines, by a reviewer who had only the requirements and the revised 
      - Severity
      - Fix
      - Covering test or run
-   * - 10. The XOR against the base fails on npc as the plan read, because Magic makes npc only around the
+   * - 10. The XOR against the base fails on npc as the architecture read, because Magic makes npc only around the
        poly licons that a cell holds
      - high
      - The base and every configuration draw npc as a mask hint over every poly-licon site of every gate
@@ -88,9 +88,10 @@ and six met1 lines, by a reviewer who had only the requirements and the revised 
      - medium
      - The QA kit's rows and the routed block's rows are at least 67 sites long with the first tap at site 0
      - Not built yet (the tap fault, the QA tap check and the routed block stand in ``signoff/pending``)
-   * - 13. The plan still described the 0.46 um contacted pitch
+   * - 13. The architecture still described the 0.46 um contacted pitch
      - low
-     - The contacts sit (0.69 - L) / 2 from each gate edge, on the 5 nm grid, and the plan says so
+     - The contacts sit (0.69 - L) / 2 from each gate edge, on the 5 nm grid, and the
+       architecture's section Row template says so
      - ``signoff run`` (drc, lvs) and ``make xor`` on every configuration, and ``tests/test_template.tcl``
        (template/contact_offset_limits)
 
@@ -169,8 +170,8 @@ reviewer who had no part in it, from the issue's requirements, the architecture 
      - The study's pin point now models the via1's met1 (case C2 below). On the nine-site base every line is
        0.69 um from its neighbours, and the via's met1 comes no nearer to another line than 0.27 um
      - ``tests/test_viamap.tcl`` (viamap/pin_point_branch_limit, viamap/pin_point_either_way_round)
-   * - R5. The change's cost is not stated. Every logic cell is 16.7% larger than the six-site plan (2.04 times
-       hd's inv_2), and four-pair functions no longer fit one block
+   * - R5. The change's cost is not stated. Every logic cell is 16.7% larger than the architecture's six-site
+       base (2.04 times hd's inv_2), and four-pair functions no longer fit one block
      - medium
      - Stated in the design document's section on the base block
      - ``signoff run`` (goals: area_ratio_zr_*)

@@ -9,10 +9,7 @@ set further {nand3 nor3 oai21 aoi22 oai22 aoi211 oai211 buf_2}
 set peers {zr_inv_2 sky130_fd_sc_hd__inv_2 zr_aoi21_1 sky130_fd_sc_hd__a21oi_1}
 
 proc read_bases {} {
-    set handle [open fabric/bases.tcl]
-    set bases [read $handle]
-    close $handle
-    return $bases
+    return [viamap::read_text fabric/bases.tcl "list of bases"]
 }
 
 proc describe {entry name} {
@@ -139,16 +136,21 @@ proc further_netlists {function} {
     return $paths
 }
 
+# the order of a further function's netlist NAME.ORDER.spice, empty where it has one
+proc order_of {path} {
+    return [lindex [split [file rootname [file tail $path]] .] 1]
+}
+
 # A further function on the chosen base with its options open, in each of its orders, and where an order fits,
 # that order beside the five library functions on one choice of the options.
 proc spare_job {folder function} {
     global functions
-    set name [string trim [lindex [split [read_text [file join $folder chosen]] \n] 0]]
+    set name [string trim [lindex [split [viamap::read_text [file join $folder chosen] "chosen base"] \n] 0]]
     set open [describe [dict get [read_bases] $name] $name]
     set five [lmap cell $functions {target $cell}]
     set result [dict create open {} joint {}]
     foreach path [further_netlists $function] {
-        set order [lindex [split [file rootname [file tail $path]] .] 1]
+        set order [order_of $path]
         set target [function_only [viamap::read_netlist $path]]
         set status [dict get [viamap::solve $open [list $target] [file join $folder $function open$order] 0] status]
         dict lappend result open [list $order $status]
@@ -165,18 +167,11 @@ proc further_job {folder function} {
     set frozen [viamap::read_description [file join $folder frozen.tcl]]
     set result {}
     foreach path [further_netlists $function] {
-        set order [lindex [split [file rootname [file tail $path]] .] 1]
+        set order [order_of $path]
         set target [function_only [viamap::read_netlist $path]]
         lappend result [list $order [dict get [viamap::solve $frozen [list $target] [file join $folder $function frozen$order] 0] status]]
     }
     return $result
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 if {[lindex $argv 0] eq "-job"} {
@@ -216,9 +211,7 @@ proc run_jobs {folder jobs} {
             lappend failures "$kind $name: [string trim $output]"
             continue
         }
-        set handle [open $path]
-        dict set results $name [read $handle]
-        close $handle
+        dict set results $name [viamap::read_text $path "result of job $kind $name"]
     }
     if {[llength $failures]} {
         viamap::fail "[llength $failures] jobs failed: [join $failures {; }]"
@@ -279,11 +272,11 @@ set kept {}
 set options [dict get $verdicts $chosen options]
 set five [lmap cell $functions {target $cell}]
 foreach function $further {
-    set order [lsearch -inline -index 1 [dict get $spares $function joint] sat]
-    if {$order eq ""} {
+    set index [lsearch -index 1 [dict get $spares $function joint] sat]
+    if {$index < 0} {
         continue
     }
-    set path [lindex [further_netlists $function] [lsearch -exact [dict get $spares $function joint] $order]]
+    set path [lindex [further_netlists $function] $index]
     set trial [concat $kept [list [list $function [function_only [viamap::read_netlist $path]]]]]
     set answer [viamap::solve $base [concat $five [lmap entry $trial {lindex $entry 1}]] [file join $folder kept_$function] 1 \
         [list [list signal [llength $five]] [list options {*}[li1_options $base]]]]
@@ -347,9 +340,7 @@ dict for {key value} $frozen {
 close $handle
 
 # the peers' areas from the kit's LEF
-set handle [open [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
-set lef [read $handle]
-close $handle
+set lef [viamap::read_text [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] "kit's LEF"]
 set peer_area [dict create]
 foreach {cell peer} $peers {
     if {![regexp "MACRO $peer\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $lef -> x y]} {

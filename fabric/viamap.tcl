@@ -400,16 +400,16 @@ proc viamap::pin_point {base name {track ""}} {
         }
     }
     lassign [lindex $rects 0] x1 y1 x2 y2
+    set xs [viamap::tracks [lindex $rects 0]]
+    if {$track ne ""} {
+        set xs [lsearch -all -inline -exact $xs [format %.3f $track]]
+    }
     for {set j 0} {$j < $zr::tracks} {incr j} {
         set y [expr {$zr::met1_offset + $j * $zr::met1_pitch}]
-        for {set i 0} {$i < 40} {incr i} {
-            set x [expr {$zr::met2_offset + $i * $zr::met2_pitch}]
-            if {$x - 0.03 < $x1 - 1e-9 || $x + 0.03 > $x2 + 1e-9 || $y - 0.03 < $y1 - 1e-9 || $y + 0.03 > $y2 + 1e-9} {
-                continue
-            }
-            if {$track ne "" && [format %.3f $x] ne [format %.3f $track]} {
-                continue
-            }
+        if {$y - 0.03 < $y1 - 1e-9 || $y + 0.03 > $y2 + 1e-9} {
+            continue
+        }
+        foreach x $xs {
             foreach {across along} {0.055 0.085 0.085 0.055} {
                 set pad [list [expr {$x - $via_half - $across}] [expr {$y - $via_half - $along}] [expr {$x + $via_half + $across}] [expr {$y + $via_half + $along}]]
                 set clear 1
@@ -609,11 +609,7 @@ proc viamap::any {terms} {
 }
 
 proc viamap::count {terms} {
-    if {![llength $terms]} {
-        return 0
-    }
-    set ones [lmap term $terms {string cat "(ite " $term " 1 0)"}]
-    return [expr {[llength $ones] == 1 ? [lindex $ones 0] : "(+ [join $ones])"}]
+    return [viamap::weighted [concat {*}[lmap term $terms {list 1 $term}]]]
 }
 
 # The declarations and assertions that realise one target on the base, with names prefixed by tag.
