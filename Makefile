@@ -4,6 +4,7 @@ SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
 endif
+TEMPLATE := tech/zr_template.tcl qa/tap_rule.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PHYSICAL := zr_fill_1 zr_fill_2 zr_decap_4 zr_decap_8 zr_diode_2
 CELLS := zr_tap_1 $(PHYSICAL) zr_tiehi_1 zr_tielo_1 zr_base zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1
@@ -13,13 +14,13 @@ CHARACTERISED := $(CONFIGURATIONS) zr_tiehi_1 zr_tielo_1
 # every cell with devices, which signoff extract writes for the characteriser, the benches and the tests
 EXTRACTED := $(CHARACTERISED) zr_base $(PHYSICAL)
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-CHAR_SOURCES := char/char.tcl char/ngspice.tcl char/cells.tcl char/arcs.tcl char/decks.tcl char/liberty.tcl tech/zr_template.tcl
+CHAR_SOURCES := char/char.tcl char/ngspice.tcl char/cells.tcl char/arcs.tcl char/decks.tcl char/liberty.tcl $(TEMPLATE)
 PYTHON_EXE ?= python3
-LAYOUT_SOURCES := layout/zr.tcl layout/tie.tcl layout/base.tcl layout/physical.tcl layout/build.tcl tech/zr_template.tcl fabric/zr_base.tcl fabric/viamap.tcl
-FABRIC_SOURCES := fabric/main.tcl fabric/viamap.tcl fabric/family.tcl fabric/bases.tcl tech/zr_template.tcl \
+LAYOUT_SOURCES := layout/zr.tcl layout/tie.tcl layout/base.tcl layout/physical.tcl layout/build.tcl $(TEMPLATE) fabric/zr_base.tcl fabric/viamap.tcl
+FABRIC_SOURCES := fabric/main.tcl fabric/viamap.tcl fabric/family.tcl fabric/bases.tcl $(TEMPLATE) \
   $(patsubst %,cells/%.spice,zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1) $(wildcard fabric/functions/*.spice)
 
-.PHONY: all views extracted lib verilog datasheets bench update-views unit-tests xor signoff test study fabric clean
+.PHONY: all views extracted lib verilog datasheets bench update-views unit-tests xor signoff test study fabric qa qa-zr qa-hd clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -32,7 +33,7 @@ build/gds/%.gds: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	cd build/run/$* && ZR_CELL=$* $(MAGIC) ../../../layout/build.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
 
-build/lef/zr_site.lef: tech/site_lef.tcl tech/zr_template.tcl
+build/lef/zr_site.lef: tech/site_lef.tcl $(TEMPLATE)
 	@mkdir -p build/lef
 	tclsh tech/site_lef.tcl $@
 
@@ -91,7 +92,7 @@ build/datasheets/stamp: build/lib/stamp build/bench/stamp char/datasheet.tcl cha
 # the length study's report; one ngspice process and thread a deck
 study: build/studies/length/length.md
 
-build/studies/length/length.md: studies/length/length.tcl char/ngspice.tcl tech/zr_template.tcl
+build/studies/length/length.md: studies/length/length.tcl char/ngspice.tcl $(TEMPLATE)
 	tclsh studies/length/length.tcl report
 
 # the via-map study: the frozen base description and its report (needs z3)
@@ -103,6 +104,29 @@ build/fabric/zr_base.tcl: $(FABRIC_SOURCES)
 # each configuration against the base on every mask but poly licon and mcon
 xor: views
 	$(PYTHON_EXE) fabric/xor.py build/gds/zr_base.gds $(CONFIGURATIONS:%=build/gds/%.gds)
+
+# The QA kit on our library, which must pass, and on sky130_fd_sc_hd, whose findings it reports
+QA_SOURCES := $(wildcard qa/*.tcl qa/magic/*.tcl)
+# Magic runs of the kit's DRC that go on side by side
+QA_JOBS ?= $(shell nproc)
+HD_REF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+qa: qa-zr qa-hd
+
+# Each run leaves its report in build/qa/<library>/report.txt, and a stamp only when it passes.
+qa-zr: build/qa/zr.stamp
+
+build/qa/zr.stamp: $(CELLS:%=build/gds/%.gds) build/lef/zr_site.lef $(QA_SOURCES) $(TEMPLATE)
+	tclsh qa/qa.tcl --template tech/zr_template.tcl --out build/qa/zr --jobs $(QA_JOBS) \
+	  $(CELLS:%=--lef build/lef/%.lef) --lef build/lef/zr_site.lef $(CELLS:%=--gds build/gds/%.gds)
+	touch $@
+
+qa-hd: build/qa/sky130_fd_sc_hd.stamp
+
+build/qa/sky130_fd_sc_hd.stamp: $(QA_SOURCES) qa/templates/sky130_fd_sc_hd.tcl
+	tclsh qa/qa.tcl --template qa/templates/sky130_fd_sc_hd.tcl --out build/qa/sky130_fd_sc_hd --report-only --jobs $(QA_JOBS) \
+	  --lef $(HD_REF)/techlef/sky130_fd_sc_hd__nom.tlef --lef $(HD_REF)/lef/sky130_fd_sc_hd.lef \
+	  --gds $(HD_REF)/gds/sky130_fd_sc_hd.gds
+	touch $@
 
 # refresh the committed views and reports from the built ones
 update-views: views study fabric lib verilog datasheets
@@ -120,7 +144,7 @@ unit-tests: views lib bench
 signoff: views study fabric lib verilog datasheets
 	signoff run signoff/zr.toml
 
-test: unit-tests xor study fabric lib verilog datasheets
+test: unit-tests xor qa study fabric lib verilog datasheets
 	signoff run signoff/zr.toml
 
 clean:

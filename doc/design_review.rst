@@ -26,16 +26,23 @@ that the part which covers the finding comes later, and the part is listed in ``
    * - 3. The derived tap pitch was one site short
      - high
      - The template derives the pitch as Magic measures (65 sites)
-     - ``tests/test_template.tcl`` (template/tap_rule_from_kit, template/tap_pitch_limits) and
-       ``tests/test_tap_row.tcl`` (Magic DRC passes at 65 sites and fails at 66). The tap fault is not built yet.
+     - ``tests/test_template.tcl`` (template/tap_rule_from_kit, template/tap_pitch_limits),
+       ``tests/test_tap_row.tcl`` (Magic DRC passes at 65 sites and fails at 66), the QA kit's taps check on its
+       rows at the template's pitch (``make qa-zr``: the farthest site 14.950 um) and the fault
+       tap_one_site_beyond (``signoff run``, faults)
    * - 4. The planted tap fault was hidden by the row that shares the well
      - high
      - The fault raises the pitch by one site in every row, and a single-row case holds the check at the limit
-     - The tap fault and the QA tap check are not built yet
+     - The fault tap_one_site_beyond raises the template's pitch, and so the taps of every row of the QA kit's
+       arrays, whose first two rows share an n-well with their taps at the same x (``signoff run``, faults).
+       ``tests/test_qa_wells.tcl`` (qa_wells/tap_pitch_at_rule, qa_wells/tap_pitch_one_site_beyond) and
+       ``tests/test_qa_checks.tcl`` (qa_checks/row_reach_at_pitch, qa_checks/row_reach_one_site_past) hold
+       one row at 65 and 66 sites. The routed block's own tap fault is not built yet
    * - 5. The off-grid fault was snapped back onto the grid
      - high
      - The fault moves one vertex of a built GDS by 1 nm, and the grid check reads GDS in database units
-     - The grid fault and the QA grid check are not built yet
+     - The fault off_grid (``tests/faults/off_grid.tcl``, caught by ``make qa-zr``) and
+       ``tests/test_qa_grid.tcl`` (a vertex one database unit off and on the grid, in both orders)
    * - 6. ngspice's default gmin swamps the leakage being compared
      - medium
      - One gmin of 1e-18 S, from the length study (``zr::gmin``, and ``[spice] options`` in ``signoff/zr.toml``). Unused pairs touch
@@ -90,7 +97,9 @@ pairs and six met1 lines, by a reviewer who had only the requirements and the re
    * - 12. The tap fault can't be caught in a core narrower than two tap pitches
      - medium
      - The QA kit's rows and the routed block's rows are at least 67 sites long with the first tap at site 0
-     - Not built yet (the tap fault, the QA tap check and the routed block stand in ``signoff/pending``)
+     - The QA kit's first two rows are 131 sites long with taps at sites 0, 65 and 130, and the fault
+       tap_one_site_beyond moves two of them (``signoff run``, faults). The routed block is not built yet
+       (``part:block`` and ``fault:tap_block`` in ``signoff/pending``)
    * - 13. The architecture still described the 0.46 um contacted pitch
      - low
      - The contacts sit (0.69 - L) / 2 from each gate edge, on the 5 nm grid, and the
@@ -118,9 +127,10 @@ What was found while building the base block, before the second round.
    * - B2. The QA kit's abutment check misses spacing errors and shorts between neighbours, and never checks
        row pairs that share VPWR
      - high
-     - The QA kit is to run Magic DRC and a signal-short check on arrays of every ordered cell pair in N and FN,
+     - The QA kit runs Magic DRC and a signal-short check on arrays of every ordered cell pair in N and FN,
        in row pairs sharing VGND and sharing VPWR
-     - Not built yet (``qa:pair_arrays`` in ``signoff/pending``)
+     - ``make qa-zr`` (checks pairs and shorts, 784 junctions) and ``tests/test_qa_arrays.tcl``
+       (qa_arrays/exact_every_pair)
    * - B3. A tap in one row and a logic cell in the facing row put nsdm and psdm corner to corner over the
        shared rail (nsdm.1, nsdm.2, psdm.2 in ``signoff``'s abutment array)
      - high
@@ -301,4 +311,141 @@ document and runs of the tool of its own.
      - The comment and the design document say that only the first fitting order is tried. No case fails
        today, because BUF_2 has one order
      - None (a statement of what the study does)
+
+What was found while building the QA kit's first half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - E1. The kit's first arrays had rows of different lengths, and Magic found an n-well.1 error where a tap
+       ended one row beside a longer row that shared its n-well, a tongue that no placed block has
+     - low
+     - Every row is filled out to one length with the template's fills and taps, and ends with a tap
+     - ``make qa-zr`` (pairs clean) and ``tests/test_qa_arrays.tcl`` (qa_arrays/rows_shape)
+   * - E2. The VNB and VPB labels of every cell lay 0.0425 um from the row's edge, off the 5 nm grid, because
+       Magic writes a label at its box's centre and the box was half a contact high. The kit's grid check found
+       it on its first run
+     - medium
+     - Each well pin's label box is a whole contact high (``zr::well_pins``)
+     - ``tests/test_qa_grid.tcl`` (qa_grid/ours_on_grid) and ``make qa-zr`` (grid)
+   * - E3. After filling rows out, the row builder kept the last row's length, so the first row of junctions
+       began at site 160 with sites 0 to 159 empty (found by a test)
+     - medium
+     - The builder starts every row at site 0
+     - ``tests/test_qa_arrays.tcl`` (qa_arrays/rows_shape)
+   * - E4. Restoring Tcl's environment by unsetting the whole env array cut the link to the process's
+       environment, so the second Magic run saw none of its settings
+     - low
+     - Each setting is put back alone
+     - ``make qa-zr``, whose Magic runs read their settings
+   * - E5. Magic refuses a command of more than 200 words, so writing sky130_fd_sc_hd's cells in one ``writeall``
+       stopped the kit
+     - low
+     - One ``writeall`` a cell
+     - ``make qa-hd``
+   * - E6. The kit emptied its ``--out`` folder whatever it held, so a mistyped ``--out .`` would have deleted
+       the work tree
+     - medium
+     - The kit marks its own folders and refuses to empty one of other files
+     - ``tests/test_qa_kit.tcl`` (qa_kit/out_folder_of_other_files)
+   * - E7. The shorts check stopped on a net of a cell's own subcell (sky130_fd_sc_hd's macro_sparecell) and left
+       a chain of ``equiv`` names unresolved
+     - low
+     - A subcell's net is known by its last name; ``equiv`` names are joined as a chain
+     - ``tests/test_qa_ext.tcl`` (qa_ext/net_inside_a_subcell, qa_ext/read_cell_equiv_chain) and
+       ``make qa-hd`` (shorts ran)
+
+The review of the QA kit's first half, made by a reviewer who had no part in it, from the issue, the
+architecture's QA kit section, the kit's code, its faults and tests, and runs of its own on our library,
+sky130_fd_sc_hd and made-up libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - F1. A cut rail passed the rails check wherever each piece reached a tap, because Magic joins a tap's VGND
+       to the substrate and its VPWR to the n-well, and those join from cell to cell. A made-up library whose
+       fills carry taps gave the same report with and without a 0.14 um cut in a VGND rail
+     - high
+     - The rails check also covers the template's rail band along both edges of every row with the rail layer
+       of the row's own cells (Magic's metal1, viali and via1), so that neither a tap nor the facing row's rail
+       hides a cut
+     - ``tests/test_qa_checks.tcl`` (qa_checks/tapped_rail_cut, qa_checks/rail_metal_gap_at_a_boundary,
+       qa_checks/rail_metal_gap_in_a_shared_rail and the other rail_metal cases) and ``make qa-zr``
+   * - F2. Two sides of one edge profile could get different DRC results: Magic's ``tech drc spacing`` answers
+       for a rule's first type only (ndiff to polycont 0.19 um, polycont to ndiff 0), an n-well's overhang past
+       the side counted as distance 0, and enclosure, area and implant rules never enter a profile
+     - medium
+     - Each spacing is the larger of its two orders and distances are signed. Rules of other kinds are not
+       built into profiles, because a margin of 0.13 um on every rule already gives 753 profiles on
+       sky130_fd_sc_hd; this stands on ``signoff/pending`` (``qa:pair_profiles``). Our own library places
+       every ordered pair and does not use profiles
+     - ``tests/test_qa_profiles.tcl`` (qa_profiles/contact_against_ndiff,
+       qa_profiles/ndiff_against_overhanging_nwell, qa_profiles/spacing_both_orders)
+   * - F3. The wells check reported n-well notches inside one cell as gaps (all 29 of sky130_fd_sc_hd's well
+       findings), where Magic's DRC finds nothing and no neighbour opens or closes them
+     - medium
+     - A gap that meets no side of a cell is noted, not found
+     - ``tests/test_qa_checks.tcl`` (qa_checks/wells_notch_inside_a_cell, qa_checks/wells_notch_at_a_side)
+   * - F4. Values of a technology LEF's LAYER and VIARULE blocks were never grid-checked
+     - low
+     - PITCH, OFFSET, WIDTH, MINWIDTH, SPACING, SPACINGTABLE and ENCLOSURE of a layer, and RECT, SPACING,
+       ENCLOSURE, WIDTH and OVERHANG of a via rule, are read into the grid check
+     - ``tests/test_qa_grid.tcl`` (qa_grid/lef_hd_pitch, qa_grid/lef_layer_keywords,
+       qa_grid/lef_layer_other_lengths) and
+       ``tests/test_qa_lef.tcl`` (qa_lef/tech_layer_values)
+   * - F5. Magic falls back to another DRC style, with no error, where it does not know the one asked for, and
+       drc(fast) lacks the LU rules
+     - low
+     - Every Magic script of the kit stops unless ``drc list style`` gives drc(full)
+     - None: no test can give Magic a tech file that lacks the style. The three scripts were read
+   * - F6. A failing ``make qa-zr`` deleted its own report
+     - low
+     - The make targets are stamps, and the report stays in ``build/qa/<library>/report.txt``
+     - The Makefile, read
+   * - F7. Some findings name no cell or too many: "VPWR and VGND are one net" names only its row, and a DRC
+       error is laid on every cell whose boundary its box meets
+     - low
+     - None: the extraction does not say where two nets join. The shorts check names the cells of each join
+       (sky130_fd_sc_hd's probe cells), and a DRC box's cells are those it meets
+     - ``make qa-hd`` (shorts)
+   * - F8. The top row of junctions met a row sharing a rail on one side only
+     - low
+     - The stack ends with a row of taps and fills
+     - ``tests/test_qa_arrays.tcl`` (qa_arrays/cap_row, qa_arrays/cap_row_after_pitch_rows)
+   * - F9. The n-well fault's first lines said one grid step, but a cell in N followed by one in FN leaves two
+     - low
+     - The fault's first lines say where it leaves one, two and none
+     - ``signoff run`` (faults: nwell_gap)
+   * - F10. sky130_fd_sc_hd's template gave no implant bands
+     - low
+     - nsdm, psdm and hvtp and the tap's swapped bands are given, each with its source. No check reads them,
+       because Magic keeps no implant layer
+     - None
+   * - F11. Cells that can't stand in a row were rails findings, though no rail of theirs was checked
+     - low
+     - They are findings of a check of their own, rows; cells on a site that the template names as another
+       (sky130_fd_sc_hd's unithddbl) are noted
+     - ``tests/test_qa_kit.tcl`` (qa_kit/rows_left_out_reasons, qa_kit/rows_finding_fails_the_run)
+   * - F12. Eleven of sky130_fd_sc_hd's twelve grid findings are the points of text labels, not shapes
+     - low
+     - None: a label's point is a coordinate of the GDS, and Magic writes it where the label's box is centred
+       (case E2)
+     - ``tests/test_qa_grid.tcl`` (qa_grid/text_one_dbu)
+
+The review found sound, by its own runs: the tap rule (65 sites leave 14.950 um and 66 leave 15.180 um), the tap
+measure against Magic's LU.2 and LU.3 (stricter where it differs, because it holds every site), the three faults
+each just past its limit and turning its own check alone, a check that crashes reporting could not run, every
+ordered pair placed on our library and every cell in N and FN on both libraries, the DRC bands overlapping at
+their shared rails, and the tests' cases past each limit. It did not run netgen, OpenROAD or ``signoff``, nor
+judge whether sky130_fd_sc_hd's DRC findings are right.
 

@@ -184,12 +184,13 @@ proc zr::rail_pins {vgnd_index vpwr_index} {
     zr::pin VPWR metal1 $vpwr_index bidirectional power 0 [expr {$zr::row_height - $half}] $width [expr {$zr::row_height + $half}] abutment
 }
 
-# well pins at the left edge, over the rails
+# Well pins at the left edge, over the rails. Each label box is a whole contact high, because Magic writes a
+# label at its box's centre and half a contact would put it off the grid.
 proc zr::well_pins {vnb_index vpb_index} {
     set x [zr::site_centre 0]
     set half [expr {$zr::licon_size / 2.0}]
-    zr::pin VNB pwell $vnb_index bidirectional ground [expr {$x - $half}] 0 [expr {$x + $half}] $half
-    zr::pin VPB nwell $vpb_index bidirectional power [expr {$x - $half}] [expr {$zr::row_height - $half}] [expr {$x + $half}] $zr::row_height
+    zr::pin VNB pwell $vnb_index bidirectional ground [expr {$x - $half}] 0 [expr {$x + $half}] $zr::licon_size
+    zr::pin VPB nwell $vpb_index bidirectional power [expr {$x - $half}] [expr {$zr::row_height - $zr::licon_size}] [expr {$x + $half}] $zr::row_height
 }
 
 # save the cell and write its GDS and LEF under build/

@@ -64,7 +64,7 @@ case layout/build_stops_on_error {
     set copy [file normalize build/tests/layout_copy]
     file delete -force $copy
     file mkdir $copy
-    file copy layout tech $copy
+    file copy layout tech qa $copy
     set handle [open [file join $copy layout cells zr_broken.tcl] w]
     puts $handle "source \[file join \[file dirname \[info script\]\] .. zr.tcl\]\nzr::begin_cell zr_broken 1\nzr::rect 0 0 0.001 1"
     close $handle

@@ -9,7 +9,7 @@ proc template_scratch {name} {
 
 # a copy of the kit's tech file with some edits, each a regsub pattern and its replacement
 proc edited_tech {name args} {
-    set handle [open [zr::tech_path sky130A]]
+    set handle [open [qa::tech_path sky130A]]
     set text [read $handle]
     close $handle
     foreach {pattern replacement} $args {
@@ -51,70 +51,70 @@ case template/seven_tracks {
 }
 
 case template/tap_rule_from_kit {
-    expect {[zr::read_tap_rule [zr::tech_path sky130A]] == 15.0}
+    expect {[qa::read_tap_rule [qa::tech_path sky130A]] == 15.0}
     expect {$zr::tap_pitch_sites == 65}
 }
 
 # reach / (site / 2) rounded down: 15.0 um covers 65.2 half-sites, and 0.23 um is the least that covers one
 case template/tap_pitch_limits {
-    expect {[zr::tap_pitch 15.0 0.46] == 65}
-    expect {[zr::tap_pitch 14.95 0.46] == 65}
-    expect {[zr::tap_pitch 14.945 0.46] == 64}
-    expect {[zr::tap_pitch 15.18 0.46] == 66}
-    expect {[zr::tap_pitch 15.175 0.46] == 65}
-    expect_error "*a reach of 0.225 um covers no site of 0.46 um*" { zr::tap_pitch 0.225 0.46 }
-    expect {[zr::tap_pitch 0.23 0.46] == 1}
-    expect_error "*positive*" { zr::tap_pitch 15.0 0 }
+    expect {[qa::tap_pitch 15.0 0.46] == 65}
+    expect {[qa::tap_pitch 14.95 0.46] == 65}
+    expect {[qa::tap_pitch 14.945 0.46] == 64}
+    expect {[qa::tap_pitch 15.18 0.46] == 66}
+    expect {[qa::tap_pitch 15.175 0.46] == 65}
+    expect_error "*a reach of 0.225 um covers no site of 0.46 um*" { qa::tap_pitch 0.225 0.46 }
+    expect {[qa::tap_pitch 0.23 0.46] == 1}
+    expect_error "*positive*" { qa::tap_pitch 15.0 0 }
 }
 
 case template/tech_missing_lu2 {
     set path [edited_tech no_lu2.tech {^.*\(LU\.2\)".*$} {}]
-    expect_error "*no_lu2.tech*has no LU.2 rule*" { zr::read_tap_rule $path }
+    expect_error "*no_lu2.tech*has no LU.2 rule*" { qa::read_tap_rule $path }
 }
 
 case template/tech_missing_lu3 {
     set path [edited_tech no_lu3.tech {^.*\(LU\.3\)".*$} {}]
-    expect_error "*no_lu3.tech*has no LU.3 rule*" { zr::read_tap_rule $path }
+    expect_error "*no_lu3.tech*has no LU.3 rule*" { qa::read_tap_rule $path }
 }
 
 case template/tech_garbled_step {
     set path [edited_tech garbled_step.tech {^ grow 635$} { grow 6x5}]
-    expect_error "*garbled_step.tech*grow step '6x5'*" { zr::read_tap_rule $path }
+    expect_error "*garbled_step.tech*grow step '6x5'*" { qa::read_tap_rule $path }
 }
 
 case template/tech_garbled_text {
     set path [edited_tech garbled_text.tech {must be < 15\.0um \(LU\.3\)} {must be short (LU.3)}]
-    expect_error "*garbled_text.tech*LU.3 rule's text gives no distance*" { zr::read_tap_rule $path }
+    expect_error "*garbled_text.tech*LU.3 rule's text gives no distance*" { qa::read_tap_rule $path }
 }
 
 # a text that disagrees with its reach layer by one step of 0.1 um
 case template/tech_text_disagrees {
     set path [edited_tech disagree.tech {must be < 15\.0um \(LU\.2\)} {must be < 15.1um (LU.2)}]
-    expect_error "*disagree.tech*LU.2 says 15.1 um*grows 14.915 um*" { zr::read_tap_rule $path }
+    expect_error "*disagree.tech*LU.2 says 15.1 um*grows 14.915 um*" { qa::read_tap_rule $path }
 }
 
 # a reach layer one step of 0.1 um longer than its text
 case template/tech_reach_disagrees {
     set path [edited_tech reach_disagrees.tech {^ grow 945$} { grow 1045}]
-    expect_error "*reach_disagrees.tech*LU.3 says 15.0 um, but its reach layer grows 15.015 um*" { zr::read_tap_rule $path }
+    expect_error "*reach_disagrees.tech*LU.3 says 15.0 um, but its reach layer grows 15.015 um*" { qa::read_tap_rule $path }
 }
 
 # Each rule agrees with its own text, but one reaches 1 nm farther than the other, in both orders. Both 1 nm
 # farther is one rule again.
 case template/tech_reach_unequal {
     set path [edited_tech lu3_farther.tech {^ grow 945$} { grow 946} {must be < 15\.0um \(LU\.3\)} {must be < 15.001um (LU.3)}]
-    expect_error "*lu3_farther.tech: LU.2 reaches 15000 nm and LU.3 15001 nm; the template needs one tap rule" { zr::read_tap_rule $path }
+    expect_error "*lu3_farther.tech: LU.2 reaches 15000 nm and LU.3 15001 nm; the template needs one tap rule" { qa::read_tap_rule $path }
 
     set path [edited_tech lu2_farther.tech {^ grow 635$} { grow 636} {must be < 15\.0um \(LU\.2\)} {must be < 15.001um (LU.2)}]
-    expect_error "*lu2_farther.tech: LU.2 reaches 15001 nm and LU.3 15000 nm; the template needs one tap rule" { zr::read_tap_rule $path }
+    expect_error "*lu2_farther.tech: LU.2 reaches 15001 nm and LU.3 15000 nm; the template needs one tap rule" { qa::read_tap_rule $path }
 
     set path [edited_tech both_farther.tech {^ grow 945$} { grow 946} {must be < 15\.0um \(LU\.3\)} {must be < 15.001um (LU.3)} \
                   {^ grow 635$} { grow 636} {must be < 15\.0um \(LU\.2\)} {must be < 15.001um (LU.2)}]
-    expect {[zr::read_tap_rule $path] == 15.001}
+    expect {[qa::read_tap_rule $path] == 15.001}
 }
 
 case template/tech_not_there {
-    expect_error "*nowhere.tech is not there*" { zr::read_tap_rule [template_scratch nowhere.tech] }
+    expect_error "*nowhere.tech is not there*" { qa::read_tap_rule [template_scratch nowhere.tech] }
 }
 
 case template/kit_nokit {

@@ -324,10 +324,124 @@ inversion charge sits below the oxide. The case holds both within 10%.
 | `xor_poly_edge`: one poly edge of `zr_inv_2` moved by 5 nm | `make xor` |
 | `aoi21_swapped_inputs`: the pins of A1 and B1 of `zr_aoi21_1` swapped | lvs in `signoff` |
 | `aoi21_swapped_logic`: the same patch | logic in `signoff`, which simulates the extracted cell against its Verilog and Liberty function |
+| `nwell_gap`: every cell's n-well drawn from its left side to 5 nm short of its right side, a gap of one grid step at each boundary | the QA kit's wells check (`make qa-zr`) |
+| `off_grid`: one vertex of the n-well of the built `zr_inv_2` GDS moved by 1 nm | the QA kit's grid check (`make qa-zr`) |
+| `tap_one_site_beyond`: the template's tap pitch one site more than the rule allows (66 sites) | the QA kit's taps check (`make qa-zr`) |
+
+The tap fault patches the template, so its copy remakes the cells' GDS and LEF and then the QA kit's rows,
+which take their pitch from the template. The routed block will carry its own tap fault, a patch of the block
+script where it places its taps, once the block is built.
 
 ## QA kit
 
-The QA kit is not built yet. Its abutment check is to place every ordered pair of a library's row cells side
-by side in N and FN, in row pairs that share VGND and in row pairs that share VPWR, and to run Magic DRC and a
-signal-short check on those arrays. Rails, wells and pins that look right in each cell alone do not show a
-li1 shape that comes too close to a neighbour's, or a signal that reaches the cell's side.
+The QA kit (`qa/`) checks a row-based cell library from its template, its LEF files and its GDS files:
+
+    tclsh qa/qa.tcl --template T --lef L ... --gds G ... [--report-only] [--out DIR] [--jobs N]
+
+The template is a Tcl file in the form of `tech/zr_template.tcl`: one namespace that gives the library's name
+and kit, grid, site and row height, rails with their width and layer, wells, n-well band, tap cell, fill cells,
+tap rule and tap pitch.
+The kit sources it in an interpreter of its own and stops on a missing value or one of the wrong form.
+`qa/templates/sky130_fd_sc_hd.tcl` is the template of sky130_fd_sc_hd, each value with the kit file it was
+read from. Both templates take the tap rule from the LU.2 and LU.3 rules of Magic's tech file through
+`qa/tap_rule.tcl`.
+
+The kit prints one line a finding, a table of its checks and a verdict. It exits 0 only when every check ran
+and found nothing (or, with `--report-only`, once every check ran), 1 when a check found something and 2 when a
+check could not run or an input could not be read. `make qa-zr` runs it on our library, where it must pass,
+and `make qa-hd` on sky130_fd_sc_hd with `--report-only`. Both run in CI as part of `make test`.
+
+| Check | What it reads | What is a finding |
+|---|---|---|
+| grid | every GDS file in database units (`qa/gds.tcl`) and every geometric value of every LEF file (`qa/lef.tcl`), the PITCH, OFFSET, WIDTH, MINWIDTH and SPACING of a technology LEF's layers among them | a vertex, a text's point, a reference's place or a path's edge off the template's grid, or a LEF value off it; one finding a structure and layer or a LEF line |
+| rows | the LEF macros | a cell that can't stand in a row of the template (another site, height or symmetry), which no array can hold |
+| rails | the rail layer of every placed cell, and Magic's extraction of the arrays | a gap in the template's rail band along any row edge, a rail that is not one net through every cell of a row, VPWR and VGND as one net, and two rows that share a rail but not its net |
+| wells | the n-well of every placed cell | any part of the template's n-well band of a row that no n-well covers and that meets the side of a cell, with the cells at the gap (a notch inside one cell, clear of its sides, is noted) |
+| taps | the tap contacts of every placed cell | a site whose n-well part or p-well part lies farther from every tap contact of its own well than the tap rule |
+| pairs | Magic's DRC of the arrays (style `drc(full)`, Euclidean corners) | every DRC error, with the cells whose boundaries its box meets |
+| shorts | Magic's extraction of the arrays | a net that joins a signal net of one cell to any other net, or a power net to a ground net |
+
+### The arrays
+
+The kit builds one stack of rows from the library's row cells (CLASS CORE on the template's site, one row high,
+with symmetry X and Y). Row 2k is placed N and row 2k+1 FS, so that rows 2k and 2k+1 share VPWR and rows 2k+1
+and 2k+2 share VGND, as in a placed block. Every row starts with the tap cell at site 0, a tap stands wherever
+the next cell would lie more than the tap pitch past the last one, a tap ends the row, and short rows are filled
+out with the template's fills and taps to one length. The first run left the rows ragged, and Magic found an
+n-well.1 error where a tap ended one row beside a longer row that shared its n-well (case E1 of the design
+review). A placed block has no such tongue, so the rows are now of one length.
+
+| Rows | Content |
+|---|---|
+| 0 and 1 | the tap cell at exactly the template's pitch P, at sites 0, P and 2P, with the library's other cells in turn between and fills in what is left, so that each row is 2P + 1 sites long and holds three taps |
+| next | every row cell in N, then every row cell in FN |
+| then | the junctions: every ordered pair of row cells in N and FN, or for a large library every pair of edge profiles |
+| last | taps and fills only, so that the last row of junctions meets a row on both its rails |
+
+The junctions are placed as chains, in which each next cell is one whose junction with the last is still
+wanted and that fits before the next tap. Where a tap must come between two cells of a wanted junction, the
+first is placed again after the tap. For our 14 cells, every ordered pair in N and FN is 784 junctions, and the
+stack is 9 rows of 1,040 sites with 3,159 instances (`make qa-zr`).
+
+A library whose cells in N and FN make more than 5,000 junctions is judged by its edge profiles. A side's
+profile holds the shapes (Magic types) that some side of the same library can reach: a shape counts where its
+distance from the side, plus the least distance from the side of any shape of the library at a height within
+the rule, is below Magic's spacing rule between the two types. Distances are signed, so that a shape past the
+side (an n-well's overhang) reaches farther. The rule is the larger of Magic's two answers to `tech drc
+spacing` (it answers for a rule's first type only, ndiff to polycont but not polycont to ndiff), measured in
+squares, which is never less than Magic's Euclidean corners. The shapes kept are clipped to the type's farthest
+reach and written as the union of each type, so that the same shapes cut differently give the same profile.
+Two sides with equal profiles differ only in shapes that no neighbour in the library can come within a spacing
+rule of, so every pair of profiles needs one junction. sky130_fd_sc_hd's 430 row cells have 860 sides, 169
+profiles and 14,365 pairs of profiles (`make qa-hd`).
+
+The reduction rests on Magic's spacing rules between its types. Two sides of one profile may still differ in a
+shape that only an enclosure, area or implant rule reaches across the junction (the implants are made by Magic
+from its types at DRC time and are judged there, but are not part of a profile). The issue's own profile, every
+shape within the largest spacing rule of a side (1.6 um, met5.2), gives sky130_fd_sc_hd 806 profiles and
+325,221 pairs, far beyond the CI budget, and a margin of 0.13 um on every spacing rule already gives 753
+profiles (`tclsh studies/profiles/counts.tcl`, after `make qa-hd`). This stands on `signoff/pending` as
+`qa:pair_profiles`. Our own library is small enough to place every ordered pair.
+
+### Rails, shorts, wells and taps
+
+The rails check first covers the template's rail band along every row edge (the rail width, centred on the
+edge) with the rail layer of the cells on both sides (Magic's metal1 and the contacts it keeps as types of
+their own, viali and via1), and reports every gap. Extracted nets alone can't show a cut rail, because Magic
+joins a tap's VGND to the substrate and its VPWR to the n-well, and those join from cell to cell, so two rail
+pieces that each reach a tap are one net whatever the metal does (case F1 of the design review).
+
+Magic then extracts the stack hierarchically, with no parasitics. Its `merge` lines join nets of neighbouring
+cells; the kit joins them into groups and reads each cell's own nets from its `.ext`. A net is power when it is
+VPWR or VPB (the template's top rail and n-well net) or lies on nwell, ground when it is VGND, VNB, the
+substrate or on pwell, and otherwise a signal. VPWR joined to a neighbour's VPB through a tap is no finding. A
+net of a library cell's own subcell is known by its last name.
+
+The wells check asks that the template's n-well band (from its bottom to the row's top, mirrored in FS rows)
+be covered along the whole row by the n-wells of the row's cells and of the rows above and below. A gap of one
+grid step between two cells' n-wells is a finding, and so is a notch that meets a cell's side. A notch inside
+one cell, clear of its sides, is the cell's own shape, which no neighbour opens or closes, and it is noted
+rather than found.
+
+The taps check holds every site of every row to the tap rule, whatever the site holds today, because a spare
+may be configured on any site. Magic's LU.3 grows each N-tap contact by the rule in steps that stay inside the
+n-well, and LU.2 each P-tap contact in steps that stop at an n-well, so an n-well is shared by rows 2k and
+2k+1 and a p-well band by rows 2k+1 and 2k+2. For each site the kit measures the least half-side of squares
+about the tap contacts' centres that cover the site's n-well part (or p-well part), which is the distance of the
+site's farthest point from its taps as Magic's square grow measures it (`qa/wells.tcl`). On our library the
+farthest site lies 14.950 um from its taps, in the pitch rows: the contact is centred in the one-site tap, so
+the middle of two taps 65 sites apart lies 65 x 0.46 / 2 = 14.95 um from each, under the rule's 15.0 um. With
+the pitch raised to 66 sites the farthest site lies 15.180 um away, and the fault `tap_one_site_beyond` is
+caught.
+
+### Runs
+
+| Library | Checks | Findings | Time |
+|---|---|---|---|
+| zr (14 cells) | all seven clean | 0 | 13 s (`make qa-zr QA_JOBS=2`) |
+| sky130_fd_sc_hd (437 macros, 430 row cells) | every check ran | 592, see `doc/qa/sky130_fd_sc_hd.md` | 540 s (`make qa-hd QA_JOBS=2`) |
+
+Both runs were made on 2026-12-21 on this project's eight-core machine with two Magic DRC runs side by side.
+
+The pin-access, LEF-against-GDS and regularity checks of the architecture are not built yet, and stand on
+`signoff/pending`.
