@@ -12,7 +12,7 @@ namespace eval ext_test {
 
 proc ext_test::path {name} {
     variable cases
-    return [file join $cases $name.ext]
+    return [file join $cases $name.ext.txt]
 }
 
 # the cells of tests/cases/qa_kit/ext, each as qa::ext::read_cell gives it
@@ -146,15 +146,15 @@ case qa_ext/read_cell_equiv_chain {
 }
 
 case qa_ext/read_cell_garbled {
-    expect_error "*short_node.ext:7: an unparsed node line: node \"A\" 0 0 97" {qa::ext::read_cell [ext_test::path short_node]}
-    expect_error "*empty.ext holds no node*" {qa::ext::read_cell [ext_test::path empty]}
-    expect_error "*no_node.ext holds no node*" {qa::ext::read_cell [ext_test::path no_node]}
-    expect_error "*nowhere.ext is not there" {qa::ext::read_cell [ext_test::path nowhere]}
+    expect_error "*short_node.ext.txt:7: an unparsed node line: node \"A\" 0 0 97" {qa::ext::read_cell [ext_test::path short_node]}
+    expect_error "*empty.ext.txt holds no node*" {qa::ext::read_cell [ext_test::path empty]}
+    expect_error "*no_node.ext.txt holds no node*" {qa::ext::read_cell [ext_test::path no_node]}
+    expect_error "*nowhere.ext.txt is not there" {qa::ext::read_cell [ext_test::path nowhere]}
 }
 
 case qa_ext/read_merges_garbled {
-    expect_error "*merge_one_net.ext:1: an unparsed merge line*" {qa::ext::read_merges [ext_test::path merge_one_net]}
-    expect_error "*nowhere.ext is not there" {qa::ext::read_merges [ext_test::path nowhere]}
+    expect_error "*merge_one_net.ext.txt:1: an unparsed merge line*" {qa::ext::read_merges [ext_test::path merge_one_net]}
+    expect_error "*nowhere.ext.txt is not there" {qa::ext::read_merges [ext_test::path nowhere]}
     lassign [ext_test::place {{tap inv inv tap}}] instances
     set merges [qa::ext::read_merges [ext_test::path merge_unplaced]]
     expect_error "*names an instance r9_9 that the kit did not place*" {qa::ext::groups $merges $instances [ext_test::cells]}
