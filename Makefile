@@ -63,7 +63,7 @@ build/verilog/stamp: build/lib/stamp char/verilog.tcl char/liberty_read.tcl
 bench: build/bench/stamp
 
 build/bench/stamp: build/extracted/stamp benches/leakage.sp benches/decap.sp benches/decap_post.tcl benches/decap.tcl benches/deck.tcl \
-  char/lef_read.tcl
+  char/lef_read.tcl qa/lef.tcl
 	-signoff sim signoff/zr.toml leakage
 	-signoff sim signoff/zr.toml decap
 	@mkdir -p build/bench
@@ -78,7 +78,7 @@ HD_LEFS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef 
   $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
 build/datasheets/physical.stamp: build/bench/stamp char/datasheet_physical.tcl char/datasheet.tcl char/liberty_read.tcl \
-  char/cells.tcl char/lef_read.tcl benches/leakage.tcl benches/decap.tcl benches/deck.tcl $(PHYSICAL_PAGES:%=lef/%.lef) lef/zr_site.lef \
+  char/cells.tcl char/lef_read.tcl qa/lef.tcl benches/leakage.tcl benches/decap.tcl benches/deck.tcl $(PHYSICAL_PAGES:%=lef/%.lef) lef/zr_site.lef \
   $(HD_LEFS)
 	tclsh char/datasheet_physical.tcl
 	touch $@

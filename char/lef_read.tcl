@@ -1,4 +1,5 @@
-# LEF sizes: the MACRO and SITE blocks of a LEF file, read once a run
+# LEF sizes: the MACRO and SITE blocks of a LEF file, read once a run through the QA kit's LEF reader
+source [file join [file dirname [info script]] .. qa lef.tcl]
 
 namespace eval lef_read {
     variable parsed [dict create]
@@ -14,61 +15,23 @@ proc lef_read::read {path} {
     if {[dict exists $parsed $key]} {
         return [dict get $parsed $key]
     }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set library [qa::lef::read $path]
 
     set macros [dict create]
-    set sites [dict create]
-    set block ""
-    set name ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {[regexp {^(MACRO|SITE)\s+(\S+)$} $line -> kind found] && $block eq ""} {
-            set block $kind
-            set name $found
-            set opened $number
-            set size ""
-            set site ""
-            continue
+    dict for {name macro} [dict get $library macros] {
+        foreach {part statement} {size SIZE site SITE} {
+            if {[dict get $macro $part] eq ""} {
+                error "$path:[dict get $macro end]: $name has no $statement"
+            }
         }
-        if {$block eq ""} {
-            continue
-        }
-        if {[regexp {^SIZE\M} $line]} {
-            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]
-                || ![string is double -strict $width] || ![string is double -strict $height]
-                || $width <= 0 || $height <= 0} {
-                error "$path:$number: an unparsed SIZE line in $name: $line"
-            }
-            if {$size ne ""} {
-                error "$path:$number: $name has a second SIZE"
-            }
-            set size [list $width $height]
-        } elseif {$block eq "MACRO" && [regexp {^SITE\s+(\S+)\s*;$} $line -> used]} {
-            if {$site ne ""} {
-                error "$path:$number: $name names a second SITE"
-            }
-            set site $used
-        } elseif {$line eq "END $name"} {
-            if {$size eq ""} {
-                error "$path:$number: $name has no SIZE"
-            }
-            if {$block eq "MACRO"} {
-                if {$site eq ""} {
-                    error "$path:$number: $name has no SITE"
-                }
-                dict set macros $name [list {*}$size $site]
-            } else {
-                dict set sites $name $size
-            }
-            set block ""
-        }
+        dict set macros $name [list {*}[dict get $macro size] [dict get $macro site]]
     }
-    if {$block ne ""} {
-        error "$path:$opened: the $block $name is not closed by END $name"
+    set sites [dict create]
+    dict for {name site} [dict get $library sites] {
+        if {[dict get $site size] eq ""} {
+            error "$path:[dict get $site line]: the site $name has no SIZE"
+        }
+        dict set sites $name [dict get $site size]
     }
     dict set parsed $key [list $macros $sites]
     return [list $macros $sites]

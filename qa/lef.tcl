@@ -195,6 +195,28 @@ proc qa::lef::statement {} {
     return [list $line $found]
 }
 
+# Reads the END that closes a block of kind and name, opened at line opened; an END of another name is an error
+proc qa::lef::closes {kind name opened} {
+    variable at
+    variable lines
+    incr at
+    set closing [qa::lef::name END]
+    if {$closing ne $name} {
+        qa::lef::fail [lindex $lines [expr {$at - 1}]] "$kind $name of line $opened is not closed by END $name before this END $closing"
+    }
+}
+
+# the {w h} of a statement SIZE w BY h of the block owner, whose words after SIZE are rest
+proc qa::lef::size {line rest owner} {
+    if {[llength $rest] != 3 || [lindex $rest 1] ne "BY"} {
+        qa::lef::fail $line "SIZE of $owner must be 'SIZE w BY h'"
+    }
+    set size [lreplace $rest 1 1]
+    qa::lef::numbers $line $size "SIZE of $owner"
+    qa::lef::value $line SIZE $size
+    return $size
+}
+
 # checks that each word is a LEF number
 proc qa::lef::numbers {line numbers what} {
     foreach number $numbers {
@@ -310,23 +332,20 @@ proc qa::lef::skip_to {word what opened} {
     set at [expr {$end + 1}]
 }
 
-# A MACRO block: a dict of line, class, site, size {w h}, origin {x y}, foreign {name x y}, symmetry, pins and
-# obs. What the file does not give is empty.
+# A MACRO block: a dict of line (of MACRO), end (of its END), class, site, size {w h}, origin {x y}, foreign
+# {name x y}, symmetry, pins and obs. What the file does not give is empty; a second SIZE or SITE is an error.
 proc qa::lef::macro {name opened} {
     variable words
     variable at
     variable lines
-    set macro [dict create line $opened class "" site "" size "" origin "" foreign "" symmetry "" pins [dict create] obs {}]
+    set macro [dict create line $opened end "" class "" site "" size "" origin "" foreign "" symmetry "" pins [dict create] obs {}]
     set total [llength $words]
     while {$at < $total} {
         set word [lindex $words $at]
         switch -- $word {
             END {
-                incr at
-                set closing [qa::lef::name END]
-                if {$closing ne $name} {
-                    qa::lef::fail [lindex $lines [expr {$at - 1}]] "MACRO $name of line $opened is not closed by END $name before this END $closing"
-                }
+                dict set macro end [lindex $lines $at]
+                qa::lef::closes MACRO $name $opened
                 return $macro
             }
             PIN {
@@ -354,6 +373,9 @@ proc qa::lef::macro {name opened} {
             default {
                 lassign [qa::lef::statement] line found
                 set rest [lrange $found 1 end]
+                if {$word in {SIZE SITE} && [dict get $macro [string tolower $word]] ne ""} {
+                    qa::lef::fail $line "MACRO $name has a second $word"
+                }
                 switch -- $word {
                     CLASS {
                         qa::lef::words_of $line CLASS $rest
@@ -370,13 +392,7 @@ proc qa::lef::macro {name opened} {
                         dict set macro symmetry $rest
                     }
                     SIZE {
-                        if {[llength $rest] != 3 || [lindex $rest 1] ne "BY"} {
-                            qa::lef::fail $line "SIZE must be 'SIZE w BY h'"
-                        }
-                        set size [lreplace $rest 1 1]
-                        qa::lef::numbers $line $size SIZE
-                        qa::lef::value $line SIZE $size
-                        dict set macro size $size
+                        dict set macro size [qa::lef::size $line $rest $name]
                     }
                     ORIGIN {
                         if {[llength $rest] != 2} {
@@ -418,11 +434,7 @@ proc qa::lef::pin {name opened} {
         set word [lindex $words $at]
         switch -- $word {
             END {
-                incr at
-                set closing [qa::lef::name END]
-                if {$closing ne $name} {
-                    qa::lef::fail [lindex $lines [expr {$at - 1}]] "PIN $name of line $opened is not closed by END $name before this END $closing"
-                }
+                qa::lef::closes PIN $name $opened
                 return $pin
             }
             PORT {
@@ -550,12 +562,11 @@ proc qa::lef::site {name opened} {
     while {$at < $total} {
         set word [lindex $words $at]
         if {$word eq "END"} {
-            incr at
-            set closing [qa::lef::name END]
-            if {$closing ne $name} {
-                qa::lef::fail [lindex $lines [expr {$at - 1}]] "SITE $name of line $opened is not closed by END $name before this END $closing"
-            }
+            qa::lef::closes SITE $name $opened
             return $site
+        }
+        if {$word in {MACRO SITE}} {
+            qa::lef::fail [lindex $lines $at] "SITE $name of line $opened is not closed by END $name before this $word"
         }
         lassign [qa::lef::statement] line found
         set rest [lrange $found 1 end]
@@ -565,13 +576,10 @@ proc qa::lef::site {name opened} {
                 dict set site [string tolower $word] $rest
             }
             SIZE {
-                if {[llength $rest] != 3 || [lindex $rest 1] ne "BY"} {
-                    qa::lef::fail $line "SIZE must be 'SIZE w BY h'"
+                if {[dict get $site size] ne ""} {
+                    qa::lef::fail $line "SITE $name has a second SIZE"
                 }
-                set size [lreplace $rest 1 1]
-                qa::lef::numbers $line $size SIZE
-                qa::lef::value $line SIZE $size
-                dict set site size $size
+                dict set site size [qa::lef::size $line $rest $name]
             }
         }
     }

@@ -196,7 +196,7 @@ case datasheet_physical/lef_refused {
     expect_error "zr_fill_1 in $lef/zr_fill_1.lef: a width of 0.500 um is 1.087 sites of 0.460 um, not a whole number" {
         physical_page zr_fill_1 [list tt_025C_1v80] $places
     }
-    expect_error "$lef/zr_fill_2.lef:3: the MACRO zr_fill_2 is not closed by END zr_fill_2" {
+    expect_error "$lef/zr_fill_2.lef:7: MACRO zr_fill_2 of line 3 is not closed by END zr_fill_2 before this END LIBRARY: END LIBRARY" {
         physical_page zr_fill_2 [list tt_025C_1v80] $places
     }
     expect_error "the LEF $lef/zr_tap_1.lef is not there" {

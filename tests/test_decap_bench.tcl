@@ -166,11 +166,11 @@ case decap_bench/missing_cell_fails {
 }
 
 case decap_bench/garbled_lef_fails {
-    expect_error "*lef_garbled.lef:5: an unparsed SIZE line in zr_decap_4: SIZE 1.84x BY 2.380 ;" {
+    expect_error "*lef_garbled.lef:5: SIZE of zr_decap_4 has '1.84x' where a number must be: SIZE 1.84x BY 2.380 ;" {
         lef_read::read [decap_test_case lef_garbled.lef]
     }
     expect_error "*lef_no_site.lef:5: zr_decap_4 has no SITE" { lef_read::read [decap_test_case lef_no_site.lef] }
-    expect_error "*lef_two_sizes.lef:5: zr_decap_4 has a second SIZE" { lef_read::read [decap_test_case lef_two_sizes.lef] }
+    expect_error "*lef_two_sizes.lef:5: MACRO zr_decap_4 has a second SIZE: SIZE 1.845 BY 2.380 ;" { lef_read::read [decap_test_case lef_two_sizes.lef] }
 }
 
 # the committed deck

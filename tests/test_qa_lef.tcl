@@ -114,7 +114,7 @@ case qa_lef/macro_not_closed {
 
 case qa_lef/site_not_closed {
     set path [qa_lef_edited no_end_site "END qa_site\n" ""]
-    expect_error "$path:*: SITE qa_site of line 9 is not closed by END qa_site before this END *" { qa::lef::read $path }
+    expect_error "$path:13: SITE qa_site of line 9 is not closed by END qa_site before this MACRO: MACRO qa_cell" { qa::lef::read $path }
 }
 
 case qa_lef/pin_or_port_not_closed {
@@ -140,7 +140,7 @@ case qa_lef/polygon_count {
 
 case qa_lef/word_for_number {
     set path [qa_lef_edited size_word "SIZE 0.920 BY 2.380" "SIZE 0.920 BY two"]
-    expect_error "$path:18: SIZE has 'two' where a number must be: SIZE 0.920 BY two ;" { qa::lef::read $path }
+    expect_error "$path:18: SIZE of qa_cell has 'two' where a number must be: SIZE 0.920 BY two ;" { qa::lef::read $path }
     set path [qa_lef_edited rect_letter "RECT 0.085 0.995" "RECT 0.085 O.995"]
     expect_error "$path:28: RECT has 'O.995' where a number must be: RECT 0.085 O.995 0.255" { qa::lef::read $path }
     set path [qa_lef_edited width_letter "WIDTH 0.140 ;" "WIDTH 0.14O ;"]
@@ -152,7 +152,7 @@ case qa_lef/statement_not_ended {
     set path [qa_lef_edited class_open "CLASS CORE SPACER ;" "CLASS CORE SPACER"]
     expect_error "$path:15: CLASS has 'FOREIGN', which is not one of its words: CLASS CORE SPACER" { qa::lef::read $path }
     set path [qa_lef_edited size_open "SIZE 0.920 BY 2.380 ;" "SIZE 0.920 BY 2.380"]
-    expect_error "$path:18: SIZE must be 'SIZE w BY h': *" { qa::lef::read $path }
+    expect_error "$path:18: SIZE of qa_cell must be 'SIZE w BY h': *" { qa::lef::read $path }
     set path [qa_lef_edited port_rect_open "RECT 0.000 -0.240 0.920 0.240 ;" "RECT 0.000 -0.240 0.920 0.240"]
     expect_error "$path:44: the statement is not ended by \";\" before END: RECT 0.000 -0.240 0.920 0.240" { qa::lef::read $path }
     set path [qa_lef_edited obs_rect_open "RECT 0.600 0.085 0.770 0.655 ;" "RECT 0.600 0.085 0.770 0.655"]
@@ -163,7 +163,7 @@ case qa_lef/statement_not_ended {
 
 case qa_lef/size_without_by {
     set path [qa_lef_edited size_by "SIZE 0.920 BY 2.380" "SIZE 0.920 2.380"]
-    expect_error "$path:18: SIZE must be 'SIZE w BY h': SIZE 0.920 2.380 ;" { qa::lef::read $path }
+    expect_error "$path:18: SIZE of qa_cell must be 'SIZE w BY h': SIZE 0.920 2.380 ;" { qa::lef::read $path }
 }
 
 case qa_lef/geometry_garbled {

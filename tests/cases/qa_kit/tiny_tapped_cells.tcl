@@ -44,33 +44,10 @@ proc tiny::begin {name sites class vgnd_end} {
     return $right
 }
 
-# A P tap to VGND and an N tap to VPWR at x, each a contact in its diffusion with li1 and an mcon onto its rail
-proc tiny::taps {x} {
-    set left [expr {$x - 0.085}]
-    set right [expr {$x + 0.085}]
-    tiny::paint_rect psubdiff $left 0.315 $right 0.865
-    tiny::paint_rect psubdiffcont $left 0.505 $right 0.675
-    tiny::paint_rect locali $left 0.085 $right 0.865
-    tiny::paint_rect viali $left 0.095 $right 0.265
-    tiny::paint_rect metal1 [expr {$x - 0.145}] 0 [expr {$x + 0.145}] 0.295
-    tiny::paint_rect nsubdiff $left 1.515 $right 2.065
-    tiny::paint_rect nsubdiffcont $left 1.705 $right 1.875
-    tiny::paint_rect locali $left 1.515 $right 2.295
-    tiny::paint_rect viali $left 2.115 $right 2.285
-    tiny::paint_rect metal1 [expr {$x - 0.145}] 2.085 [expr {$x + 0.145}] 2.38
-}
-
 # the well pins of a cell, over its taps at x
 proc tiny::well_pins {x} {
     tiny::pin VNB pwell 3 ground [expr {$x - 0.085}] 0.315 [expr {$x + 0.085}] 0.865
     tiny::pin VPB nwell 4 power [expr {$x - 0.085}] 1.515 [expr {$x + 0.085}] 2.065
-}
-
-proc tiny::finish {name} {
-    select top cell
-    save $name
-    gds write $name
-    lef write $name
 }
 
 if {[catch {
