@@ -16,11 +16,12 @@ EXTRACTED := $(CHARACTERISED) zr_base $(PHYSICAL)
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_SOURCES := char/char.tcl char/ngspice.tcl char/cells.tcl char/arcs.tcl char/decks.tcl char/liberty.tcl $(TEMPLATE)
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 LAYOUT_SOURCES := layout/zr.tcl layout/tie.tcl layout/base.tcl layout/physical.tcl layout/build.tcl $(TEMPLATE) fabric/zr_base.tcl fabric/viamap.tcl
 FABRIC_SOURCES := fabric/main.tcl fabric/viamap.tcl fabric/family.tcl fabric/bases.tcl $(TEMPLATE) \
   $(patsubst %,cells/%.spice,zr_inv_2 zr_buf_1 zr_nand2_1 zr_nor2_1 zr_aoi21_1) $(wildcard fabric/functions/*.spice)
 
-.PHONY: all views extracted lib verilog datasheets bench update-views unit-tests xor signoff test study fabric qa qa-zr qa-hd clean
+.PHONY: all views extracted lib verilog datasheets bench update-views unit-tests xor signoff test study fabric qa qa-zr qa-hd update-qa clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -106,18 +107,24 @@ xor: views
 	$(PYTHON_EXE) fabric/xor.py build/gds/zr_base.gds $(CONFIGURATIONS:%=build/gds/%.gds)
 
 # The QA kit on our library, which must pass, and on sky130_fd_sc_hd, whose findings it reports
-QA_SOURCES := $(wildcard qa/*.tcl qa/magic/*.tcl)
+QA_SOURCES := $(wildcard qa/*.tcl qa/magic/*.tcl qa/openroad/*.tcl qa/klayout/*.py)
 # Magic runs of the kit's DRC that go on side by side
 QA_JOBS ?= $(shell nproc)
 HD_REF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-qa: qa-zr qa-hd
+# the technology LEF of the OpenROAD platform, which the routed block reads too
+PLATFORM_TLEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+qa: qa-zr qa-hd build/qa/regularity.md
+
+# the two libraries' regularity side by side, reported and never gated
+build/qa/regularity.md: build/qa/zr.stamp build/qa/sky130_fd_sc_hd.stamp qa/regularity_table.tcl
+	tclsh qa/regularity_table.tcl build/qa/zr/regularity/regularity.txt build/qa/sky130_fd_sc_hd/regularity/regularity.txt > $@
 
 # Each run leaves its report in build/qa/<library>/report.txt, and a stamp only when it passes.
 qa-zr: build/qa/zr.stamp
 
 build/qa/zr.stamp: $(CELLS:%=build/gds/%.gds) build/lef/zr_site.lef $(QA_SOURCES) $(TEMPLATE)
 	tclsh qa/qa.tcl --template tech/zr_template.tcl --out build/qa/zr --jobs $(QA_JOBS) \
-	  $(CELLS:%=--lef build/lef/%.lef) --lef build/lef/zr_site.lef $(CELLS:%=--gds build/gds/%.gds)
+	  --lef $(PLATFORM_TLEF) $(CELLS:%=--lef build/lef/%.lef) --lef build/lef/zr_site.lef $(CELLS:%=--gds build/gds/%.gds)
 	touch $@
 
 qa-hd: build/qa/sky130_fd_sc_hd.stamp
@@ -127,6 +134,10 @@ build/qa/sky130_fd_sc_hd.stamp: $(QA_SOURCES) qa/templates/sky130_fd_sc_hd.tcl
 	  --lef $(HD_REF)/techlef/sky130_fd_sc_hd__nom.tlef --lef $(HD_REF)/lef/sky130_fd_sc_hd.lef \
 	  --gds $(HD_REF)/gds/sky130_fd_sc_hd.gds
 	touch $@
+
+# refresh the committed regularity table from the kit's last runs
+update-qa: build/qa/regularity.md
+	cp build/qa/regularity.md doc/qa/regularity.md
 
 # refresh the committed views and reports from the built ones
 update-views: views study fabric lib verilog datasheets

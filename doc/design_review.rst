@@ -449,3 +449,135 @@ ordered pair placed on our library and every cell in N and FN on both libraries,
 their shared rails, and the tests' cases past each limit. It did not run netgen, OpenROAD or ``signoff``, nor
 judge whether sky130_fd_sc_hd's DRC findings are right.
 
+
+What was found while building the QA kit's second half (pin access, LEF against GDS and regularity).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - G1. The pin fault first moved one of the base's metal1 lines half a met2 track (0.23 um). The pins check
+       passed it, because a line 0.29 um wide holds a vertical track wherever it stands, and the move broke
+       metal1 spacing and mcon enclosure in every configuration
+     - medium
+     - The fault moves the tie cells' li1 output strip half a metal1 track (0.17 um) instead, which leaves no
+       track crossing on the pin and no DRC error. Our lines' width is a design choice, so a line is judged by
+       whether it holds a crossing, as the router judges it
+     - ``[[fault]] pin_half_track`` (``make qa-zr``), ``tests/test_qa_pins.tcl`` (qa_pins/pads_on_edge_and_one_step_off)
+   * - G2. OpenROAD's pin access with its default of three access points a pin took 21.6 CPU minutes on
+       sky130_fd_sc_hd's 822 unique placed cells, beyond the CI budget
+     - medium
+     - ``pin_access -min_access_points 1``: 9.4 CPU minutes and the same 176 findings. The check reads only
+       the preferred point, because OpenROAD's Tcl gives no other, so it stands on ``signoff/pending``
+       (``qa:pin_access_points``)
+     - ``make qa-hd`` (the pins row of the report)
+   * - G3. The lef check joined conb_1's HI and LO to VPWR and VGND through the poly that the cell marks as a
+       short (poly.short, 66/15), a false finding
+     - medium
+     - Poly under the kit's poly.res and poly.short markers is a device and joins no net
+     - ``tests/test_qa_lefgds.tcl`` (qa_lefgds/poly_short_is_no_wire)
+   * - G4. The second route to our regularity, pitches from Magic's extracted devices, paired a lone pair's gate
+       with the strip's first gate 1.38 um away, because li1 and metal1 joined their source nodes into one net
+     - low
+     - The second route erases li1 and the metals before it extracts, so that a source or drain node follows
+       its diffusion alone; both routes give 690 nm in 24 places in 6 cells
+     - ``tests/test_qa_regularity.tcl`` (qa_regularity/our_library_against_magic_devices)
+   * - G5. The tiny test library's LEF defined no site, which the kit now needs to place cells for OpenROAD
+     - low
+     - The kit stops when no LEF defines the template's site, and the tiny library gained its site LEF
+     - ``tests/test_qa_kit.tcl`` (qa_kit/template_names_another_site)
+   * - G6. The pair findings of sky130_fd_sc_hd depend on how many DRC bands run side by side: 560 with two and
+       557 with eight, because the bands split the probe cells' met5 error boxes differently, and a finding names
+       the first box of its group, which can differ too
+     - low
+     - Not fixed. The groups, their rules and cells and their box counts agree elsewhere, and every other check
+       gave the same findings. The count in the documents names its job count
+     - ``make qa-hd`` against ``make qa-hd QA_JOBS=2`` (the report's pairs row)
+
+The review of the QA kit's second half, made by a reviewer who had no part in it, from the issue, the
+architecture, the code, the tests and the runs. It planted about 70 bugs in copies and ran each test file
+against them, ran the pin fault, and timed the new checks on sky130_fd_sc_hd on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - H1. The regularity table's test still looked for the header on the first line, after the table gained a
+       first line saying what generated it, and while it failed it hid a tie going to the larger pitch
+     - medium
+     - The test reads the generated line first and the table after it
+     - ``tests/test_qa_regularity.tcl`` (qa_regularity/table_commonest)
+   * - H2. A pin labelled only inside a subcell passed the lef check, and a subcell text named like a pin on another
+       net joined that net to the pin's, a false finding
+     - medium
+     - A pin's label is read from the cell itself. Subcell texts that name a pin are counted in a note
+     - ``tests/test_qa_lefgds.tcl`` (qa_lefgds/pin_labelled_in_a_subcell_only, qa_lefgds/subcell_text_on_another_net)
+   * - H3. A FOREIGN orientation was read and dropped, so a turned cell was compared as if in N
+     - low
+     - The LEF reader keeps the orientation, and any but N stops the lef check with the macro's name
+     - ``tests/test_qa_lef.tcl`` (qa_lef/foreign_orient), ``tests/test_qa_lefgds.tcl`` (qa_lefgds/foreign_turned)
+   * - H4. A second mirroring of FS points would pass every pins test, because the tracks are symmetric about the
+       row's middle
+     - medium
+     - The pads test expects the FS finding's point in the cell's frame
+     - ``tests/test_qa_pins.tcl`` (qa_pins/pads_on_edge_and_one_step_off)
+   * - H5. Planted bugs that no test caught: tracks off the grid, a pitch of 0 or an offset below 0, the outline
+       layer's form, a FOREIGN point with its sign turned, POLYGON pins dropped, the SITE width not compared, a cell
+       in two GDS files, a cell missing from the regularity script's output, overlapping gates
+     - medium
+     - One case each, and each was shown to fail with its bug planted in a copy
+     - ``tests/test_qa_pins.tcl`` (qa_pins/template_values), ``tests/test_qa_lefgds.tcl`` (qa_lefgds/foreign_point,
+       pin_as_polygon, pin_polygon_one_step_larger, site_definition_wider, cell_in_two_gds),
+       ``tests/test_qa_regularity.tcl`` (qa_regularity/script_drops_a_cell, overlapping_gates_error)
+   * - H6. probe_p_8's X has metal only on met3 to met5, and its met3 access point was judged against the met1 and
+       met2 grids, with a misleading text
+     - low
+     - A point above the template's routing layers is a finding of its own, naming the layer
+     - ``tests/test_qa_pins.tcl`` (qa_pins/point_above_the_routing_layers)
+   * - H7. The pins check places each cell at one site of two rows, so a site not a whole number of vertical pitches,
+       or a row not a whole number of horizontal ones, would be judged at one phase only (read, not run)
+     - low
+     - Such a template stops the pins check with a clear error. Both templates are whole numbers of pitches
+     - ``tests/test_qa_pins.tcl`` (qa_pins/one_phase)
+   * - H8. On sky130_fd_sc_hd the li1 under the rails gives two findings a cell, one of the VPWR or VGND pin and
+       one of OBS
+     - low
+     - None. They are two facts of the LEF, the pin that lacks the li1 and the OBS that holds it, and the
+       library's document explains them
+     - ``make qa-hd`` (doc/qa/sky130_fd_sc_hd.md)
+   * - H9. The lef check's chain of conductors and contacts (licon1, li1, mcon, met1 to met5) is sky130's, in the
+       check and not in the template
+     - low
+     - None yet. Both libraries are sky130A. The chain belongs with the kit's layer file, and moves there when a
+       second kit is used
+     - reading ``qa/lefgds.tcl``
+   * - H10. The pins check read the technology LEF's routing layers with regular expressions of its own, a second
+       LEF reader
+     - low
+     - The LEF reader keeps each LAYER's TYPE, and the pins check takes the routing layers from it
+     - ``tests/test_qa_pins.tcl`` (qa_pins/lef_order)
+   * - H11. Smaller points: the DEF said nothing of its maker, regularity had no row in the report's table, the
+       two KLayout scripts read the layer file differently, a test's comment left out A's li1, and the design
+       document said that a line holds a track wherever it is moved
+     - low
+     - Mended. The regularity lists stay in the report as notes, because the issue asks that they be listed
+     - ``make qa-zr`` (the report), ``tests/test_qa_lefgds.tcl`` (qa_lefgds/lyp_names_a_layer_twice)
+   * - H12. The documents named figures from earlier runs, and counted 82 signal pins and 24 probe findings where
+       the report gives 58 signal and 31 other supply pins, and 20
+     - low
+     - The documents were refreshed from the two-core run
+     - ``taskset -c 0,1 make qa-hd QA_JOBS=2``
+
+The review found sound, by its own runs: the pin fault caught with exactly its own findings and its patch's
+comments true, OpenROAD's frame of an FS access point, a LEF ORIGIN, a track offset of 0, a lowest routing layer
+that is vertical, a bus pin, two PORTs, a POLYGON pin, a label on a shape's edge and a ring in the GDS. It did not
+list the access points that OpenROAD does not prefer (its Tcl gives no way to), nor run ``make test`` or
+``signoff``.

@@ -3,7 +3,7 @@
 namespace eval qa {
     # above this many junctions of every ordered pair in N and FN, each pair of edge profiles is placed once instead
     variable exact_limit 5000
-    variable checks {grid rows rails wells taps pairs shorts}
+    variable checks {grid rows rails wells taps pairs shorts pins lef}
     variable notes {}
 }
 
@@ -75,6 +75,23 @@ proc qa::main {options} {
         }
     }
 
+    qa::timed times pins {
+        foreach finding [qa::pins::check $inputs [file join $out pins]] {
+            qa::finding pins {*}$finding
+        }
+    }
+
+    qa::timed times lef {
+        foreach finding [qa::lefgds::check $inputs [file join $out lef]] {
+            qa::finding lef {*}$finding
+        }
+    }
+
+    # reported, never a finding
+    qa::timed times regularity {
+        qa::regularity::measure $inputs [file join $out regularity]
+    }
+
     qa::timed times rows {
         dict for {cell reason} [dict get $inputs left_out] {
             qa::finding rows $cell "can't stand in a row of the template, so no array holds it: $reason"
@@ -110,8 +127,14 @@ proc qa::inputs {options} {
     qa::clear_out $out
 
     set macros [dict create]
+    set sites [dict create]
+    set lef_files {}
     foreach path [dict get $options lef] {
         set lef [qa::lef::read $path]
+        lappend lef_files [qa::pins::lef_file $path $lef]
+        dict for {name site} [dict get $lef sites] {
+            dict set sites $name $site
+        }
         dict for {name macro} [dict get $lef macros] {
             if {[dict exists $macros $name]} {
                 error "the macro $name is in two LEF files"
@@ -134,6 +157,10 @@ proc qa::inputs {options} {
 
     # row cells: CLASS CORE on the template's site, one row high, in every orientation a row can take
     set site [dict get $template site]
+    if {![dict exists $sites $site]} {
+        set defined [expr {[dict size $sites] ? "they define [join [lsort [dict keys $sites]] {, }]" : "they define none"}]
+        error "the template names the site $site, which none of the LEF files defines ($defined)"
+    }
     set row_cells [dict create]
     set left_out [dict create]
     set elsewhere [dict create]
@@ -172,7 +199,8 @@ proc qa::inputs {options} {
         }
     }
     return [dict create template $template out $out macros $macros gds_cells $gds_cells \
-        row_cells $row_cells left_out $left_out elsewhere $elsewhere gds [dict get $options gds]]
+        row_cells $row_cells left_out $left_out elsewhere $elsewhere gds [dict get $options gds] \
+        lef [dict get $options lef] lef_files $lef_files jobs [dict get $options jobs] sites $sites]
 }
 
 # The kit writes its run into out and marks the folder as its own; it empties a folder only when that mark is
@@ -780,6 +808,10 @@ proc qa::report {options inputs arrays times seconds} {
         set time [expr {[dict exists $times $check] ? [dict get $times $check] : "-"}]
         lappend lines "| $check | $result | $count | $time |"
     }
+    # reported, never a finding
+    set failed [llength [lmap failure $failures {expr {[lindex $failure 0] eq "regularity" ? 1 : [continue]}}]]
+    set time [expr {[dict exists $times regularity] ? [dict get $times regularity] : "-"}]
+    lappend lines "| regularity | [expr {$failed ? "could not run" : "reported"}] | - | $time |"
     lappend lines ""
     if {$arrays ne ""} {
         set cells [dict size [dict get $inputs row_cells]]

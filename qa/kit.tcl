@@ -7,7 +7,7 @@ namespace eval qa {
     variable required {
         library name  kit name  grid um  site name  site_width um  row_height um  rail_width um
         rail_layer name  rails names2  wells names2  nwell um2  tap_cell name  fill_cells names
-        tap_reach_um um  tap_pitch_sites count
+        tap_reach_um um  tap_pitch_sites count  routing_tracks tracks  boundary_layer gdslayer
     }
 
     # Magic's types that lie on each routing layer of a LEF: the metal, and the contacts to the layers below and
@@ -89,6 +89,13 @@ proc qa::read_template {path} {
             error "the template $path gives '$key' as [dict get $template $key], which is off its own grid"
         }
     }
+    dict for {layer track} [dict get $template routing_tracks] {
+        foreach value [lrange $track 1 2] {
+            if {[qa::nm $value] % [qa::nm [dict get $template grid]]} {
+                error "the template $path gives the $layer tracks as '$track', which is off its own grid"
+            }
+        }
+    }
     return $template
 }
 
@@ -116,9 +123,34 @@ proc qa::template_value {form value} {
         count {
             if {![string is integer -strict $value] || $value < 1} { error "a whole number above 0" }
         }
+        tracks {
+            qa::template_tracks $value
+        }
+        gdslayer {
+            if {![regexp {^[0-9]+/[0-9]+$} $value]} { error "a GDS layer and datatype as N/M" }
+        }
         default {
             error "a known form ($form)"
         }
+    }
+}
+
+# Routing tracks, bottom layer first: {layer {direction pitch offset} ...}, with at least one layer of each
+# direction
+proc qa::template_tracks {value} {
+    set form "a list of layers, each with {horizontal|vertical pitch offset}"
+    if {[catch {dict size $value}] || ![dict size $value]} { error $form }
+    set directions {}
+    dict for {layer track} $value {
+        lassign $track direction pitch offset
+        if {[llength $track] != 3 || $direction ni {horizontal vertical} || ![string is double -strict $pitch]
+            || ![string is double -strict $offset] || $pitch <= 0 || $offset < 0} {
+            error "$form ($layer is '$track')"
+        }
+        lappend directions $direction
+    }
+    if {"horizontal" ni $directions || "vertical" ni $directions} {
+        error "$form, and one of each direction"
     }
 }
 
@@ -176,7 +208,19 @@ proc qa::magic_start {folder script template settings} {
     set folder [file normalize $folder]
     set script [file normalize $script]
     file mkdir $folder
-    # unsetting the whole env array would cut Tcl's link to the environment, so each setting is put back alone
+    set failed [qa::in_folder $folder $settings {
+        catch {open [list | $magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1] r} channel
+    }]
+    if {$failed} {
+        error "Magic could not be started: $channel"
+    }
+    return [list $channel $folder $script]
+}
+
+# Evaluates body in the caller, in folder and with the settings as environment variables, and puts both back.
+# Unsetting the whole env array would cut Tcl's link to the environment, so each setting is put back alone.
+proc qa::in_folder {folder settings body} {
+    global env
     set saved [dict create]
     foreach {key value} $settings {
         if {[info exists env($key)]} {
@@ -186,7 +230,7 @@ proc qa::magic_start {folder script template settings} {
     }
     set here [pwd]
     cd $folder
-    set failed [catch {open [list | $magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1] r} channel]
+    set failed [catch {uplevel 1 $body} result options]
     cd $here
     foreach {key value} $settings {
         if {[dict exists $saved $key]} {
@@ -195,10 +239,7 @@ proc qa::magic_start {folder script template settings} {
             unset env($key)
         }
     }
-    if {$failed} {
-        error "Magic could not be started: $channel"
-    }
-    return [list $channel $folder $script]
+    return -options $options $result
 }
 
 # Waits for a Magic run to end and returns what it printed, or an error with the end of its log
@@ -206,13 +247,19 @@ proc qa::magic_finish {handle} {
     lassign $handle channel folder script
     set output [read $channel]
     set failed [catch {close $channel} message]
+    return [qa::finished Magic "QA MAGIC DONE" $folder $script $output $failed]
+}
+
+# Keeps a tool's output as the script's log in folder; returns the output, or an error with its end when the
+# tool failed or did not print its last line
+proc qa::finished {tool last folder script output failed} {
     set log [file join $folder [file rootname [file tail $script]].log]
-    set file [open $log w]
-    puts $file $output
-    close $file
-    if {$failed || ![regexp -line {^QA MAGIC DONE$} $output]} {
+    set handle [open $log w]
+    puts $handle $output
+    close $handle
+    if {$failed || ![regexp -line "^$last\$" $output]} {
         set tail [join [lrange [split [string trim $output] \n] end-15 end] \n]
-        error "Magic did not finish [file tail $script] (log in $log):\n$tail"
+        error "$tool did not finish [file tail $script] (log in $log):\n$tail"
     }
     return $output
 }
@@ -235,4 +282,56 @@ proc qa::slurp {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# the kit's KLayout layer file, where the KLayout scripts read every GDS layer's number
+proc qa::lyp_path {kit} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the KLayout layer file of $kit can't be found"
+    }
+    set path [file join $env(PDK_ROOT) $kit libs.tech klayout tech $kit.lyp]
+    if {![file readable $path]} {
+        error "the KLayout layer file $path of the kit $kit is not there"
+    }
+    return $path
+}
+
+# the Python that runs KLayout's module, a path or a name on PATH
+proc qa::python {} {
+    global env
+    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set, so KLayout's Python can't be run"
+    }
+    set found [auto_execok $env(PYTHON_EXE)]
+    if {![llength $found] || ![file executable [lindex $found 0]]} {
+        error "PYTHON_EXE is $env(PYTHON_EXE), which is not an executable file"
+    }
+    return [lindex $found 0]
+}
+
+# Runs one of the kit's KLayout scripts on a job in folder, keeping what it printed in NAME.out and NAME.err;
+# returns its lines before the last, which must be "QA KLAYOUT DONE", or an error
+proc qa::klayout {name job folder} {
+    set python [qa::python]
+    set script [file join $qa::root qa klayout $name.py]
+    set errors [file join $folder $name.err]
+    set printed [file join $folder $name.out]
+    set failed [catch {exec $python $script $job 2> $errors} output options]
+    set stderr [expr {[file readable $errors] ? [string trim [qa::slurp $errors]] : ""}]
+    set handle [open $printed w]
+    puts $handle $output
+    close $handle
+    if {$failed} {
+        set tail [join [lrange [split $stderr \n] end-10 end] \n]
+        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            error "$name.py ended with exit code [lindex [dict get $options -errorcode] 2] (job in $job):\n$tail"
+        }
+        error "$name.py could not be run by $python: $output $tail"
+    }
+    set lines [split [string trimright $output \n] \n]
+    if {[lindex $lines end] ne "QA KLAYOUT DONE"} {
+        error "$name.py did not print QA KLAYOUT DONE last (output in $printed)"
+    }
+    return [lrange $lines 0 end-1]
 }

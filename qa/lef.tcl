@@ -7,6 +7,9 @@ namespace eval qa::lef {
     variable source {}
     variable at 0
     variable values {}
+    # the LAYER blocks read so far, name -> TYPE, and the one being read
+    variable layers {}
+    variable layer ""
 
     # top-level blocks that close with END and their name, and those that close with END and their keyword
     variable named_blocks {NONDEFAULTRULE ARRAY}
@@ -23,8 +26,8 @@ namespace eval qa::lef {
     }
 }
 
-# Reads a LEF file: a dict of macros, sites, vias and values (see qa::lef::macro, qa::lef::site and
-# qa::lef::geometry for the parts).
+# Reads a LEF file: a dict of macros, sites, vias, layers (name -> TYPE) and values (see qa::lef::macro,
+# qa::lef::site and qa::lef::geometry for the parts).
 proc qa::lef::read {file} {
     variable path
     variable words
@@ -47,9 +50,13 @@ proc qa::lef::read {file} {
     set at 0
     set values {}
 
+    variable layers
+    variable layer
     set macros [dict create]
     set sites [dict create]
     set vias [dict create]
+    set layers [dict create]
+    set layer ""
     set total [llength $words]
     while {$at < $total} {
         set word [lindex $words $at]
@@ -91,6 +98,8 @@ proc qa::lef::read {file} {
             }
             LAYER {
                 set name [qa::lef::name LAYER]
+                set layer $name
+                dict set layers $name ""
                 qa::lef::skip_block $name "LAYER $name" $line qa::lef::layer_statement
             }
             VIARULE {
@@ -116,7 +125,7 @@ proc qa::lef::read {file} {
             }
         }
     }
-    set library [dict create macros $macros sites $sites vias $vias values $values]
+    set library [dict create macros $macros sites $sites vias $vias layers $layers values $values]
     set words {}
     set lines {}
     set source {}
@@ -247,10 +256,15 @@ proc qa::lef::value {line keyword numbers} {
 }
 
 # A statement of a technology LEF's LAYER block: its lengths (PITCH, OFFSET, WIDTH, MINWIDTH and the distance of
-# SPACING) go into values for the grid check; other statements are skipped.
+# SPACING) go into values for the grid check, and its TYPE into layers; other statements are skipped.
 proc qa::lef::layer_statement {line found} {
+    variable layers
+    variable layer
     set keyword [lindex $found 0]
     switch -- $keyword {
+        TYPE {
+            dict set layers $layer [lindex $found 1]
+        }
         PITCH - OFFSET - WIDTH - MINWIDTH {
             set numbers [lrange $found 1 end]
             if {![llength $numbers]} {
@@ -333,12 +347,14 @@ proc qa::lef::skip_to {word what opened} {
 }
 
 # A MACRO block: a dict of line (of MACRO), end (of its END), class, site, size {w h}, origin {x y}, foreign
-# {name x y}, symmetry, pins and obs. What the file does not give is empty; a second SIZE or SITE is an error.
+# {name x y}, foreign_orient (N when FOREIGN gives none), symmetry, pins and obs. What the file does not give is
+# empty; a second SIZE or SITE is an error.
 proc qa::lef::macro {name opened} {
     variable words
     variable at
     variable lines
-    set macro [dict create line $opened end "" class "" site "" size "" origin "" foreign "" symmetry "" pins [dict create] obs {}]
+    set macro [dict create line $opened end "" class "" site "" size "" origin "" foreign "" foreign_orient "" \
+        symmetry "" pins [dict create] obs {}]
     set total [llength $words]
     while {$at < $total} {
         set word [lindex $words $at]
@@ -406,11 +422,18 @@ proc qa::lef::macro {name opened} {
                         # A FOREIGN with no point puts the foreign cell's origin at the macro's.
                         if {[llength $rest] == 1} {
                             dict set macro foreign [list [lindex $rest 0] 0 0]
+                            dict set macro foreign_orient N
                         } elseif {[llength $rest] in {3 4}} {
                             set point [lrange $rest 1 2]
                             qa::lef::numbers $line $point FOREIGN
                             qa::lef::value $line FOREIGN $point
+                            set orient [expr {[llength $rest] == 4 ? [lindex $rest 3] : "N"}]
+                            if {$orient ni {N S E W FN FS FE FW}} {
+                                qa::lef::fail $line "FOREIGN has the orientation '$orient', which is not one of\
+                                    N S E W FN FS FE FW"
+                            }
                             dict set macro foreign [lrange $rest 0 2]
+                            dict set macro foreign_orient $orient
                         } else {
                             qa::lef::fail $line "FOREIGN must be 'FOREIGN name \[x y \[orient\]\]'"
                         }

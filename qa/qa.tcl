@@ -1,6 +1,6 @@
 # QA kit: tclsh qa/qa.tcl --template T --lef L ... --gds G ... [--report-only] [--out DIR] [--jobs N]
 set here [file dirname [info script]]
-foreach part {kit gds lef grid mag profiles arrays ext wells checks} {
+foreach part {kit gds lef grid mag profiles arrays ext wells pins lefgds regularity checks} {
     source [file join $here $part.tcl]
 }
 

@@ -12,6 +12,8 @@ namespace eval zr {
     variable site_width 0.46
     variable row_height 2.38
     variable tracks 7
+    # the GDS layer of each cell's outline, prBoundary.boundary in the kit's KLayout layer file
+    variable boundary_layer 235/4
 
     # routing tracks: li1 and met2 vertical, met1 horizontal
     variable li1_pitch 0.46
@@ -20,6 +22,8 @@ namespace eval zr {
     variable met1_offset 0.17
     variable met2_pitch 0.46
     variable met2_offset 0.23
+    # the router's layers, bottom first, for the QA kit's pin access: {direction pitch offset}
+    variable routing_tracks [list met1 [list horizontal $met1_pitch $met1_offset] met2 [list vertical $met2_pitch $met2_offset]]
 
     # rails, centred on y = 0 (VGND) and y = row_height (VPWR). li1 keeps edge_li and an mcon edge_mcon from
     # the row's edge, so that facing rows keep the li1 and mcon spacings, and the rail grows a branch over each

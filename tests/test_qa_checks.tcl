@@ -171,7 +171,7 @@ case qa_checks/tap_figure_from_contact {
             lappend arguments --$view $path
         }
     }
-    lappend arguments --lef build/lef/zr_site.lef
+    lappend arguments --lef build/lef/zr_site.lef --lef [file join $::env(FLOW_HOME) platforms sky130hd lef sky130_fd_sc_hd.tlef]
     lassign [qa_run $arguments] code output
     expect {$code == 0 && [regexp -line {^QA PASS: zr$} $output]} "exit $code: [string range $output end-2000 end]"
     if {![regexp -line {^taps: the farthest site lies (\S+) um} $output -> kit]} {
@@ -315,6 +315,7 @@ proc checks_test::tiny {variant {report_only 1}} {
     if {$report_only} {
         lappend arguments --report-only
     }
+    lappend arguments --lef tests/cases/qa_kit/tiny_site.lef
     foreach cell {tiny_tap_1 tiny_fill_1 tiny_fill_2} {
         lappend arguments --lef [file join $folder $cell.lef] --gds [file join $folder $cell.gds]
     }
@@ -460,6 +461,7 @@ proc checks_test::tapped {variant} {
         error "Magic did not draw the tapped library: [string range $output end-1500 end]"
     }
     set arguments [list --template tests/cases/qa_kit/tiny_template.tcl --out [file join $folder run] --report-only]
+    lappend arguments --lef tests/cases/qa_kit/tiny_site.lef
     foreach cell {tiny_tap_1 tiny_fill_1 tiny_fill_2} {
         lappend arguments --lef [file join $folder $cell.lef] --gds [file join $folder $cell.gds]
     }

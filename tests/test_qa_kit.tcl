@@ -119,7 +119,7 @@ case qa_kit/lef_macro_not_closed {
     lassign [qa_run [kit_test::arguments unclosed --lef $lef]] code output
     expect {$code == 2} "exit $code: $output"
     # END LIBRARY, now at line 80, closes no MACRO tiny_fill_2 of line 55
-    expect {[string match "*QA ERROR: *unclosed.lef:80: MACRO tiny_fill_2 of line 55 is not closed*" $output]} $output
+    expect {[string match "*QA ERROR: *unclosed.lef:85: MACRO tiny_fill_2 of line 60 is not closed*" $output]} $output
 }
 
 case qa_kit/lef_macro_not_closed_before_another {
@@ -254,6 +254,7 @@ case qa_kit/template_rail_layer_unknown {
 # rows: cells that can't stand in a row of the template, each with its reason
 source qa/gds.tcl
 source qa/lef.tcl
+source qa/pins.tcl
 source qa/checks.tcl
 source tests/magic.tcl
 
@@ -274,7 +275,7 @@ proc kit_test::boxes_gds {path cells} {
 case qa_kit/rows_left_out_reasons {
     set gds [kit_test::boxes_gds [file join $kit_test::folder left_out.gds] $kit_test::left_out_cells]
     set options [dict create template $kit_test::template out [file join $kit_test::folder left_out] \
-        lef [list $kit_test::lef {*}$kit_test::left_out_lefs] gds [list [kit_test::tiny_gds tiny.gds] $gds]]
+        lef [list $kit_test::lef {*}$kit_test::left_out_lefs] gds [list [kit_test::tiny_gds tiny.gds] $gds] jobs 1]
     set inputs [qa::inputs $options]
     expect {[lsort [dict keys [dict get $inputs row_cells]]] eq {tiny_fill_1 tiny_fill_2 tiny_tap_1}} [dict get $inputs row_cells]
     set left_out [dict get $inputs left_out]
@@ -298,7 +299,7 @@ proc kit_test::clean_library {} {
     if {$failed || ![regexp -line {^TINY DONE$} $output]} {
         error "Magic did not draw the tapped library: [string range $output end-1500 end]"
     }
-    set lef {}
+    set lef [list tests/cases/qa_kit/tiny_site.lef]
     set gds {}
     foreach cell {tiny_tap_1 tiny_fill_1 tiny_fill_2} {
         lappend lef [file join $folder $cell.lef]
@@ -330,10 +331,12 @@ case qa_kit/rows_finding_fails_the_run {
     expect {[regexp -line {^FINDING rows tiny_other_1: can't stand in a row of the template, so no array holds it: its site is other_site, not tiny_site$} $output]} $output
     expect {[regexp -line {^\| rows \| found \| 1 \|} $output]} $output
     expect {[regexp -line {^\| rails \| clean \| 0 \|} $output]} $output
-    expect {[regexp -line {^QA FAIL: 1 finding on tiny$} $output]} $output
+    expect {[regexp -line {^FINDING lef tiny_other_1: SITE other_site is not the template's site tiny_site$} $output]} $output
+    expect {[regexp -line {^FINDING lef tiny_other_1: PIN VGND has no label in the GDS} $output]} $output
+    expect {[regexp -line {^QA FAIL: 3 findings on tiny$} $output]} $output
 
     lassign [qa_run [list {*}[kit_test::library_arguments [file join $folder other_report] $lef $gds] --report-only]] code output
-    expect {$code == 0 && [regexp -line {^QA REPORT: 1 finding on tiny, every check ran$} $output]} "exit $code: [string range $output end-2500 end]"
+    expect {$code == 0 && [regexp -line {^QA REPORT: 3 findings on tiny, every check ran$} $output]} "exit $code: [string range $output end-2500 end]"
 }
 
 # a row cell's macro with no SIZE can't be placed, and the message must say so
@@ -344,4 +347,12 @@ case qa_kit/lef_macro_without_size {
     lassign [qa_run [list {*}[kit_test::arguments no_size] --lef $lef --gds $gds]] code output
     expect {$code == 2} "exit $code: $output"
     expect {[string match "*QA ERROR: *tiny_other_1*SIZE*" $output]} $output
+}
+
+# a template that names a site which the library's LEF doesn't define
+case qa_kit/template_names_another_site {
+    set template [kit_test::template_edited other_site.tcl {variable site tiny_site} {variable site other_site}]
+    lassign [qa_run [kit_test::arguments other_site --template $template]] code output
+    expect {$code == 2} "exit $code: $output"
+    expect {[string match "*QA ERROR: the template names the site other_site, which none of the LEF files defines (they define tiny_site)*" $output]} $output
 }

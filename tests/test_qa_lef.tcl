@@ -55,6 +55,25 @@ case qa_lef/cell_values {
     expect {[llength $values] == 2 + 6 + 4 + 8 + 1 + 4 + 4 + 4}
 }
 
+# FOREIGN's orientation is N when the statement gives none, and the point stays in foreign without it
+case qa_lef/foreign_orient {
+    set macro [dict get [qa::lef::read $qa_lef_cell] macros qa_cell]
+    expect {[dict get $macro foreign_orient] eq "N"} [dict get $macro foreign_orient]
+    set path [qa_lef_edited foreign_fs "FOREIGN qa_cell 0.000 0.000 ;" "FOREIGN qa_cell 0.000 0.000 FS ;"]
+    set macro [dict get [qa::lef::read $path] macros qa_cell]
+    expect {[dict get $macro foreign_orient] eq "FS"} [dict get $macro foreign_orient]
+    expect {[dict get $macro foreign] eq {qa_cell 0.000 0.000}} [dict get $macro foreign]
+    set path [qa_lef_edited foreign_name_only "FOREIGN qa_cell 0.000 0.000 ;" "FOREIGN qa_cell ;"]
+    set macro [dict get [qa::lef::read $path] macros qa_cell]
+    expect {[dict get $macro foreign] eq {qa_cell 0 0} && [dict get $macro foreign_orient] eq "N"} $macro
+    set path [qa_lef_edited foreign_none "  FOREIGN qa_cell 0.000 0.000 ;\n" ""]
+    set macro [dict get [qa::lef::read $path] macros qa_cell]
+    expect {[dict get $macro foreign] eq "" && [dict get $macro foreign_orient] eq ""} $macro
+    set path [qa_lef_edited foreign_garbled "FOREIGN qa_cell 0.000 0.000 ;" "FOREIGN qa_cell 0.000 0.000 FX ;"]
+    expect_error "$path:16: FOREIGN has the orientation 'FX', which is not one of N S E W FN FS FE FW: FOREIGN qa_cell\
+        0.000 0.000 FX ;" { qa::lef::read $path }
+}
+
 # Magic's LEF of every cell and our site
 case qa_lef/ours {
     set paths [lsort [glob -nocomplain lef/*.lef]]

@@ -14,6 +14,9 @@ namespace eval hd {
     variable row_height 2.72
     # the double-height site of the same technology LEF, whose cells no single row holds
     variable other_sites {unithddbl}
+    # the GDS layer of each cell's outline in libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds (a box from the
+    # origin to the LEF SIZE in sky130_fd_sc_hd__inv_1), named boundary in the kit's KLayout layer file
+    variable boundary_layer 236/0
 
     # routing tracks: PITCH, OFFSET and DIRECTION of li1, met1 and met2 in the technology LEF
     variable li1_pitch 0.46
@@ -22,6 +25,8 @@ namespace eval hd {
     variable met1_offset 0.17
     variable met2_pitch 0.46
     variable met2_offset 0.23
+    # the router's layers, bottom first, as MIN_ROUTING_LAYER in $FLOW_HOME/platforms/sky130hd/config.mk sets them
+    variable routing_tracks [list met1 [list horizontal $met1_pitch $met1_offset] met2 [list vertical $met2_pitch $met2_offset]]
 
     # Rails: the met1 PORT of VGND and VPWR in every MACRO of libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
     # (RECT 0 -0.24 W 0.24 and 0 2.48 W 2.96). Wells: the pins VNB and VPB.

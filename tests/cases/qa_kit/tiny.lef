@@ -1,5 +1,10 @@
 # The tiny test library's three cells as LEF, for the kit's command-line tests
 VERSION 5.7 ;
+SITE tiny_site
+  SYMMETRY Y ;
+  CLASS CORE ;
+  SIZE 0.460 BY 2.380 ;
+END tiny_site
 MACRO tiny_tap_1
   CLASS CORE WELLTAP ;
   FOREIGN tiny_tap_1 ;

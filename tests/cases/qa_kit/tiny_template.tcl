@@ -11,6 +11,10 @@ namespace eval tiny {
     variable site tiny_site
     variable site_width 0.46
     variable row_height 2.38
+    variable boundary_layer 235/4
+
+    # the router's layers, bottom first
+    variable routing_tracks {met1 {horizontal 0.34 0.17} met2 {vertical 0.46 0.23}}
 
     # rails, centred on y = 0 (VGND) and y = row_height (VPWR)
     variable rail_width 0.48

@@ -1,0 +1,291 @@
+# QA kit: pin access, from OpenROAD's pin_access on every row cell placed on the template's site and tracks
+
+namespace eval qa::pins {
+    # sites left empty between two placed cells, so that each cell's access is its own
+    variable gap_sites 1
+}
+
+# Runs the check in folder: returns the list of findings {cell what}. Each signal pin must have an access point
+# on a crossing of the template's tracks.
+proc qa::pins::check {inputs folder} {
+    set access [qa::pins::access $inputs $folder]
+    if {![llength [dict get $access placed]]} {
+        qa::note pins "no row cell has a signal pin, so OpenROAD was not run"
+        return {}
+    }
+    return [qa::pins::findings [dict get $inputs template] [dict get $inputs macros] [dict get $access placed] \
+        [dict get $access points] [dict get $access order]]
+}
+
+# Places every row cell with a signal pin in N on a row at y = 0 and in FS on the row above, as a router's rows
+# alternate, and runs OpenROAD's pin access on them in folder. Returns a dict of placed (see
+# qa::pins::placements), points (see qa::pins::read_points) and order (the routing layers of the technology
+# LEF, bottom first); with no signal pin, OpenROAD is not run.
+proc qa::pins::access {inputs folder} {
+    set template [dict get $inputs template]
+    set macros [dict get $inputs macros]
+    set placed [qa::pins::placements $inputs]
+    if {![llength $placed]} {
+        return [dict create placed {} points {} order {}]
+    }
+    qa::pins::one_phase $template
+
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set def [file join $folder cells.def]
+    set handle [open $def w]
+    puts -nonewline $handle [qa::pins::def $template $macros $placed]
+    close $handle
+    set layers [dict keys [dict get $template routing_tracks]]
+    set lefs [qa::pins::lef_order [dict get $inputs lef_files] $layers]
+    set settings [list QA_LEFS $lefs QA_DEF $def QA_LAYERS "[lindex $layers 0]-[lindex $layers end]" \
+        QA_THREADS [dict get $inputs jobs]]
+    set output [qa::openroad $folder [file join $qa::root qa openroad pin_access.tcl] $settings]
+    set order {}
+    foreach file [dict get $inputs lef_files] {
+        lappend order {*}[lindex $file 1]
+    }
+    return [dict create placed $placed points [qa::pins::read_points $output $placed] order $order]
+}
+
+# Each cell is placed at one site of each row, so every site and both rows must meet the tracks alike: the site
+# a whole number of vertical pitches wide and the row a whole number of horizontal pitches high.
+proc qa::pins::one_phase {template} {
+    set tracks [dict get $template routing_tracks]
+    set bottom [lindex [dict keys $tracks] 0]
+    lassign [qa::pins::grid $tracks $bottom vertical] x_pitch
+    lassign [qa::pins::grid $tracks $bottom horizontal] y_pitch
+    foreach {key pitch direction} [list site_width $x_pitch vertical row_height $y_pitch horizontal] {
+        if {[qa::tnm $template $key] % $pitch} {
+            error "the template's $key of [dict get $template $key] um is not a whole number of its $direction\
+                track pitch, [qa::um $pitch] um, so a cell would meet the tracks differently from site to site or\
+                row to row, and the pins check places each cell once"
+        }
+    }
+}
+
+# Signal pins: every pin but power and ground. A pin with no USE is a signal, as LEF has it.
+proc qa::pins::signal_pins {macro} {
+    set pins {}
+    dict for {pin body} [dict get $macro pins] {
+        if {[dict get $body use] ni {POWER GROUND}} {
+            lappend pins $pin
+        }
+    }
+    return $pins
+}
+
+# The placed instances: a list of {instance cell orientation x y} in nm, N on the row at y = 0 and FS on the row
+# above, each cell one gap after the last
+proc qa::pins::placements {inputs} {
+    variable gap_sites
+    set template [dict get $inputs template]
+    set site [qa::tnm $template site_width]
+    set height [qa::tnm $template row_height]
+    set placed {}
+    set x $site
+    foreach cell [lsort [dict keys [dict get $inputs row_cells]]] {
+        if {![llength [qa::pins::signal_pins [dict get $inputs macros $cell]]]} {
+            continue
+        }
+        set index [llength $placed]
+        lappend placed [list n$index $cell N $x 0] [list f$index $cell FS $x $height]
+        incr x [expr {([dict get $inputs row_cells $cell] + $gap_sites) * $site}]
+    }
+    return $placed
+}
+
+# The DEF of the placed cells: two rows, the template's tracks on every routing layer, and a net on each signal pin
+proc qa::pins::def {template macros placed} {
+    set site [qa::tnm $template site_width]
+    set height [qa::tnm $template row_height]
+    set width $site
+    foreach instance $placed {
+        lassign $instance name cell orientation x y
+        set right [expr {$x + [qa::nm [lindex [dict get $macros $cell size] 0]] + $site}]
+        set width [expr {max($width, $right)}]
+    }
+    set sites [expr {$width / $site}]
+    set top [expr {2 * $height}]
+
+    set lines [list "# Generated by qa/pins.tcl for OpenROAD's pin access in the QA kit; do not edit" "VERSION 5.8 ;" "DIVIDERCHAR \"/\" ;" "BUSBITCHARS \"\[\]\" ;" "DESIGN qa_pins ;" \
+        "UNITS DISTANCE MICRONS 1000 ;" "DIEAREA ( 0 0 ) ( $width $top ) ;"]
+    set row_site [dict get $template site]
+    lappend lines "ROW row0 $row_site 0 0 N DO $sites BY 1 STEP $site 0 ;" \
+        "ROW row1 $row_site 0 $height FS DO $sites BY 1 STEP $site 0 ;"
+    set tracks [dict get $template routing_tracks]
+    dict for {layer track} $tracks {
+        lassign [qa::pins::grid $tracks $layer vertical] pitch offset
+        lappend lines "TRACKS X $offset DO [expr {($width - $offset) / $pitch + 1}] STEP $pitch LAYER $layer ;"
+        lassign [qa::pins::grid $tracks $layer horizontal] pitch offset
+        lappend lines "TRACKS Y $offset DO [expr {($top - $offset) / $pitch + 1}] STEP $pitch LAYER $layer ;"
+    }
+
+    lappend lines "COMPONENTS [llength $placed] ;"
+    foreach instance $placed {
+        lassign $instance name cell orientation x y
+        lappend lines "- $name $cell + FIXED ( $x $y ) $orientation ;"
+    }
+    lappend lines "END COMPONENTS"
+    set nets {}
+    foreach instance $placed {
+        lassign $instance name cell
+        foreach pin [qa::pins::signal_pins [dict get $macros $cell]] {
+            lappend nets "- ${name}_$pin ( $name $pin ) ;"
+        }
+    }
+    lappend lines "NETS [llength $nets] ;" {*}$nets "END NETS" "END DESIGN"
+    return "[join $lines \n]\n"
+}
+
+# The tracks of one direction on a layer, {pitch offset} in nm: the layer's own where it runs that way, else
+# those of the nearest layer that does, below before above
+proc qa::pins::grid {tracks layer direction} {
+    set layers [dict keys $tracks]
+    set at [lsearch -exact $layers $layer]
+    for {set step 0} {$step < [llength $layers]} {incr step} {
+        foreach index [list [expr {$at - $step}] [expr {$at + $step}]] {
+            if {$index < 0 || $index >= [llength $layers]} {
+                continue
+            }
+            lassign [dict get $tracks [lindex $layers $index]] way pitch offset
+            if {$way eq $direction} {
+                return [list [qa::nm $pitch] [qa::nm $offset]]
+            }
+        }
+    }
+    error "the template's routing_tracks have no $direction layer"
+}
+
+# What the pins check needs to know of a LEF file that qa::lef::read has read: {path routing_layers sites macros}
+proc qa::pins::lef_file {path lef} {
+    set routing [dict keys [dict filter [dict get $lef layers] value ROUTING]]
+    return [list [file normalize $path] $routing [dict size [dict get $lef sites]] [dict size [dict get $lef macros]]]
+}
+
+# The LEF files in the order OpenROAD needs: those that define routing layers, then those that hold only sites,
+# then the cells. Each routing layer of the template must be defined by one of the first.
+proc qa::pins::lef_order {lef_files layers} {
+    set technology {}
+    set sites {}
+    set rest {}
+    set defined {}
+    foreach file $lef_files {
+        lassign $file path routing site_count macro_count
+        if {[llength $routing]} {
+            lappend technology $path
+            lappend defined {*}$routing
+        } elseif {$site_count && !$macro_count} {
+            lappend sites $path
+        } else {
+            lappend rest $path
+        }
+    }
+    if {![llength $technology]} {
+        error "no LEF file defines a routing layer, so OpenROAD can't place the cells; give the technology LEF with --lef"
+    }
+    foreach layer $layers {
+        if {$layer ni $defined} {
+            error "the template's routing layer $layer is not a routing layer of the technology LEF\
+                ([join [lmap path $technology {file tail $path}] {, }])"
+        }
+    }
+    return [concat $technology $sites $rest]
+}
+
+# Reads the script's lines: a dict of instance -> pin -> list of {layer x y} in nm (empty for a pin with none)
+proc qa::pins::read_points {output placed} {
+    set names [lmap instance $placed {lindex $instance 0}]
+    set points [dict create]
+    set done 0
+    foreach line [split $output \n] {
+        if {![string match "QA *" $line]} {
+            continue
+        }
+        if {$line eq "QA OPENROAD DONE"} {
+            set done 1
+        } elseif {[regexp {^QA AP (\S+) (\S+) (\S+) (-?[0-9]+) (-?[0-9]+)$} $line -> instance pin layer x y]} {
+            set found [expr {[dict exists $points $instance $pin] ? [dict get $points $instance $pin] : {}}]
+            dict set points $instance $pin [linsert $found end [list $layer $x $y]]
+        } elseif {[regexp {^QA NONE (\S+) (\S+)$} $line -> instance pin]} {
+            dict set points $instance $pin {}
+        } else {
+            error "OpenROAD's pin access printed a line the kit can't read: $line"
+        }
+    }
+    if {!$done} {
+        error "OpenROAD's pin access did not finish"
+    }
+    foreach name $names {
+        if {![dict exists $points $name]} {
+            error "OpenROAD's pin access gave no pin of the instance $name"
+        }
+    }
+    return $points
+}
+
+# The findings: a signal pin with no access point, or none on a track crossing
+proc qa::pins::findings {template macros placed points {order {}}} {
+    set tracks [dict get $template routing_tracks]
+    set top [lsearch -exact $order [lindex [dict keys $tracks] end]]
+    set bottom [lindex [dict keys $tracks] 0]
+    lassign [qa::pins::grid $tracks $bottom vertical] x_pitch x_offset
+    lassign [qa::pins::grid $tracks $bottom horizontal] y_pitch y_offset
+    set height [qa::tnm $template row_height]
+    set findings {}
+    foreach instance $placed {
+        lassign $instance name cell orientation origin_x origin_y
+        set macro [dict get $macros $cell]
+        foreach pin [qa::pins::signal_pins $macro] {
+            if {![dict exists $points $name $pin]} {
+                error "OpenROAD's pin access gave nothing for pin $pin of $name ($cell)"
+            }
+            set found [dict get $points $name $pin]
+            set layers [lsort -unique [lmap shape [dict get $macro pins $pin ports] {lindex $shape 0}]]
+            if {![llength $found]} {
+                lappend findings [list $cell "pin $pin on [join $layers /] has no access point in $orientation"]
+                continue
+            }
+            set best ""
+            foreach point $found {
+                lassign $point layer x y
+                set off_x [qa::pins::off $x $x_pitch $x_offset]
+                set off_y [qa::pins::off $y $y_pitch $y_offset]
+                if {$best eq "" || $off_x + $off_y < [lindex $best 0] + [lindex $best 1]} {
+                    set best [list $off_x $off_y $layer $x $y]
+                }
+            }
+            lassign $best off_x off_y layer x y
+            if {$top >= 0 && [lsearch -exact $order $layer] > $top} {
+                lappend findings [list $cell "pin $pin on [join $layers /] has no access point on the template's\
+                    routing layers in $orientation: OpenROAD's is on $layer, above [lindex $order $top]"]
+            } elseif {$off_x || $off_y} {
+                # the point in the cell's own frame
+                set cell_x [expr {$x - $origin_x}]
+                set cell_y [expr {$orientation eq "FS" ? $height - ($y - $origin_y) : $y - $origin_y}]
+                lappend findings [list $cell "pin $pin on $layer has no access point on a track crossing in\
+                    $orientation: OpenROAD's is at ([qa::um $cell_x] [qa::um $cell_y]) in the cell,\
+                    [qa::um $off_x] um from a vertical track and [qa::um $off_y] um from a horizontal one"]
+            }
+        }
+    }
+    return $findings
+}
+
+# distance in nm from value to the nearest track of pitch and offset
+proc qa::pins::off {value pitch offset} {
+    set rest [expr {($value - $offset) % $pitch}]
+    return [expr {min($rest, $pitch - $rest)}]
+}
+
+# Runs an OpenROAD script in batch in its own folder, with the settings as environment variables; returns what
+# it printed, or an error with the end of its log. The script must print "QA OPENROAD DONE" as its last act.
+proc qa::openroad {folder script settings} {
+    set openroad [qa::tool openroad]
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set failed [qa::in_folder $folder $settings {
+        catch {exec $openroad -exit -no_init -no_splash $script < /dev/null 2>@1} output
+    }]
+    return [qa::finished OpenROAD "QA OPENROAD DONE" $folder $script $output $failed]
+}

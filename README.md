@@ -3,8 +3,8 @@
 zuiver-rows is a SKY130 standard-cell library on a dense 7-track row (2.38 um high, on its own 0.46 um site
 `zr_site`). Its logic cells are via-configurable spares cut from one fixed transistor array. A Tcl QA kit in
 `qa/` checks a row-based library, ours or another, for its rails across abutment, n-well gaps, the distance of
-every site from a tap, the manufacturing grid, and DRC and shorts between every two abutting cells. Its pin
-access, LEF-against-GDS and regularity checks are not built yet.
+every site from a tap, the manufacturing grid, DRC and shorts between every two abutting cells, pin access on
+the router's tracks and the agreement of its LEF with its GDS, and reports each library's regularity.
 The design is described in the design document (zuiver-rows design, in `doc/`), and every number of the row
 lives in `tech/zr_template.tcl`.
 
@@ -28,7 +28,8 @@ CI runs `bash .ci/run`, which calls `make test`, prints the open items and fails
 | Magic, netgen | layout, DRC and LVS (the flow's `make lvs` is not used); the QA kit's arrays, DRC and extraction |
 | ngspice | the length study, the characteriser (`char/char.tcl`) and the leakage and decap benches, one thread a run |
 | Icarus Verilog (`iverilog`) | the unit tests simulate the generated Verilog models with their `specify` delays |
-| KLayout (with its Python module) | used by `signoff`, and by the XOR acceptance (`fabric/xor.py`, run with `$PYTHON_EXE`) |
+| KLayout (with its Python module) | used by `signoff`, by the XOR acceptance (`fabric/xor.py`) and by the QA kit's LEF-against-GDS and regularity scripts (`qa/klayout/`), all run with `$PYTHON_EXE` |
+| OpenROAD, with `$FLOW_HOME` holding the sky130hd platform | the QA kit's pin access, which reads the platform's technology LEF for our library |
 | z3 | the via-map tool's solver (`fabric/viamap.tcl`); `.ci/run` installs it when it is missing |
 | tclsh 8.6, GNU make | the build, the template and the unit tests |
 | `$PDK_ROOT` with sky130A | the process: Magic tech file, gencells, models and the sky130_fd_sc_hd cells for comparison |
@@ -53,7 +54,7 @@ a row.
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
 | `studies/` | the length study, and the count of sky130_fd_sc_hd's edge profiles under other rules than the QA kit's (`studies/profiles/counts.tcl`) |
 | `doc/` | design documents, the design review table, the studies' reports and the cells' datasheets (`doc/datasheets/`, generated) |
-| `qa/` | the QA kit (`tclsh qa/qa.tcl`, see below) and its template of sky130_fd_sc_hd (`qa/templates/`) |
+| `qa/` | the QA kit (`tclsh qa/qa.tcl`, see below), its Magic, OpenROAD and KLayout scripts (`qa/magic/`, `qa/openroad/`, `qa/klayout/`) and its template of sky130_fd_sc_hd (`qa/templates/`) |
 | `tests/` | unit tests; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
 
 ## QA kit
@@ -61,9 +62,11 @@ a row.
     tclsh qa/qa.tcl --template T --lef L ... --gds G ... [--report-only] [--out DIR] [--jobs N]
 
 The template is a Tcl file in the form of `tech/zr_template.tcl` that gives the library's site, row height,
-rails, wells, n-well band, grid, tap cell, fill cells and tap rule; `qa/templates/sky130_fd_sc_hd.tcl` is the
-one for sky130_fd_sc_hd. The kit prints one line a finding (`FINDING check where: what`), a table of its
+routing tracks, outline layer, rails, wells, n-well band, grid, tap cell, fill cells and tap rule;
+`qa/templates/sky130_fd_sc_hd.tcl` is the one for sky130_fd_sc_hd, and `doc/qa/README.md` tells a user of
+another library how to write one and read the report. The kit prints one line a finding (`FINDING check where: what`), a table of its
 checks and a verdict. It exits 0 only when every check ran and found nothing, 1 when a check found something
 and 2 when a check could not run or an input could not be read. With `--report-only` it exits 0 once every
 check has run, whatever it found. `--jobs` runs that many Magic DRC runs side by side. `make qa-zr` runs it on
-our library, `make qa-hd` on sky130_fd_sc_hd; each writes its report to `build/qa/<library>/report.txt`.
+our library, `make qa-hd` on sky130_fd_sc_hd; each writes its report to `build/qa/<library>/report.txt`. `make
+qa` runs both and puts their regularity side by side in `build/qa/regularity.md`.

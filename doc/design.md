@@ -327,6 +327,7 @@ inversion charge sits below the oxide. The case holds both within 10%.
 | `nwell_gap`: every cell's n-well drawn from its left side to 5 nm short of its right side, a gap of one grid step at each boundary | the QA kit's wells check (`make qa-zr`) |
 | `off_grid`: one vertex of the n-well of the built `zr_inv_2` GDS moved by 1 nm | the QA kit's grid check (`make qa-zr`) |
 | `tap_one_site_beyond`: the template's tap pitch one site more than the rule allows (66 sites) | the QA kit's taps check (`make qa-zr`) |
+| `pin_half_track`: the output pin of `zr_tiehi_1` and `zr_tielo_1` drawn half a metal1 track (0.17 um) off its track | the QA kit's pin-access check (`make qa-zr`) |
 
 The tap fault patches the template, so its copy remakes the cells' GDS and LEF and then the QA kit's rows,
 which take their pitch from the template. The routed block will carry its own tap fault, a patch of the block
@@ -339,8 +340,9 @@ The QA kit (`qa/`) checks a row-based cell library from its template, its LEF fi
     tclsh qa/qa.tcl --template T --lef L ... --gds G ... [--report-only] [--out DIR] [--jobs N]
 
 The template is a Tcl file in the form of `tech/zr_template.tcl`: one namespace that gives the library's name
-and kit, grid, site and row height, rails with their width and layer, wells, n-well band, tap cell, fill cells,
-tap rule and tap pitch.
+and kit, grid, site and row height, the GDS layer of a cell's outline, the routing tracks, rails with their
+width and layer, wells, n-well band, tap cell, fill cells, tap rule and tap pitch. `doc/qa/README.md` tells a
+user of another library how to write one.
 The kit sources it in an interpreter of its own and stops on a missing value or one of the wrong form.
 `qa/templates/sky130_fd_sc_hd.tcl` is the template of sky130_fd_sc_hd, each value with the kit file it was
 read from. Both templates take the tap rule from the LU.2 and LU.3 rules of Magic's tech file through
@@ -360,6 +362,10 @@ and `make qa-hd` on sky130_fd_sc_hd with `--report-only`. Both run in CI as part
 | taps | the tap contacts of every placed cell | a site whose n-well part or p-well part lies farther from every tap contact of its own well than the tap rule |
 | pairs | Magic's DRC of the arrays (style `drc(full)`, Euclidean corners) | every DRC error, with the cells whose boundaries its box meets |
 | shorts | Magic's extraction of the arrays | a net that joins a signal net of one cell to any other net, or a power net to a ground net |
+| pins | OpenROAD's `pin_access` on every row cell with a signal pin, placed in N and in FS on the template's site and tracks | a signal pin with no access point on a crossing of the template's tracks, naming the cell, pin and layer |
+| lef | each LEF macro against its GDS cell, with KLayout | SIZE not the GDS outline, SITE not the template's, a PIN's shapes on a layer not equal to its net's GDS shapes there, OBS not equal to the rest of the metal, a LEF pin that the GDS doesn't label |
+
+The kit also measures each library's regularity, which is reported and never a finding.
 
 ### The arrays
 
@@ -434,14 +440,70 @@ the middle of two taps 65 sites apart lies 65 x 0.46 / 2 = 14.95 um from each, u
 the pitch raised to 66 sites the farthest site lies 15.180 um away, and the fault `tap_one_site_beyond` is
 caught.
 
+### Pin access
+
+The pins check writes a DEF with two rows of the template's site, the first in N and the second in FS, and
+places each row cell that has a signal pin once in each, one site apart. The template's `routing_tracks` give
+the DEF's TRACKS: each layer takes its own pitch and offset in its own direction, and the nearest listed layer
+of the other direction gives the rest. OpenROAD makes the technology LEF's own tracks on every other routing
+layer, because its pin access needs tracks on all of them. Every signal pin gets a net of its own, since
+OpenROAD looks only at connected pins, and the signal layers run from the template's first routing layer to
+its last (met1 and met2 in both templates).
+
+OpenROAD's Tcl interface gives a pin's preferred access point and not the rest of its points, so the check
+runs `pin_access -min_access_points 1`. OpenROAD then tries the cheapest kind of point first, a point on a
+track crossing, and keeps the first legal one. A pin passes when its preferred point lies on a crossing of the
+lowest horizontal and the lowest vertical track grid of the template (met1's y = 0.17 + 0.34 j um and met2's
+x = 0.23 + 0.46 i um), and a pin with no point at all is a finding too. A finding gives the point in the cell's
+own frame and its distance from each grid. The pins check alone on sky130_fd_sc_hd, called from Tcl outside
+`make` on 2026-12-21, took 21.6 CPU minutes with OpenROAD's default of three points a pin and 9.4 with one,
+and found the same 176 pins.
+
+Our pins are metal1 lines 0.29 um wide on the base's 0.69 um pitch, each holding one vertical track, and the
+tie cells' outputs are li1 strips on a track. A line 0.29 um wide still holds a track when it is moved half a
+track (0.23 um) either way, so the planted fault moves the tie cells' li1 strip half a metal1 track (0.17 um)
+down instead, which leaves no crossing on the pin. One access point is also worked out from the track offsets alone in the tests: `zr_nand2_1`'s A line (x from 2.960 to
+3.250 um) holds only the track at 2.990 um, and OpenROAD's point lies there on one of the five horizontal
+tracks that the line crosses, in N and in FS.
+
+### LEF against GDS
+
+The lef check hands each macro's shapes, in nm, to `qa/klayout/lef_gds.py`, which reads the GDS with KLayout
+and takes every layer number from the kit's own KLayout layer file (`$PDK_ROOT/sky130A/libs.tech/klayout/tech/
+sky130A.lyp`). Each comparison is a boolean XOR of merged regions, so the same shapes cut into other rectangles
+are no finding, and a finding gives the area found in the LEF only and in the GDS only, with their box.
+
+A pin's net is found from the GDS. The pin's label (a text of the pin's name on a layer's drawing, label or
+pin purpose, in the cell itself and not in a subcell) is attached to the drawn shape under it, and the net
+spreads through licon, mcon and the vias,
+from the diffusion outside the gates and from poly outside the kit's resistor and short markers (poly.res and
+poly.short) up to met5. Each layer of the LEF pin, and each routing layer on which the net has metal, is
+compared. The pins on nwell and pwell (VPB and VNB) are not compared, because those layers are not in the
+connection chain, and a note counts them. OBS is compared, on li1 to met5 and on any contact layer that the
+OBS uses, with the GDS metal less every pin's region. SIZE is compared with the box of the cell's shapes on the
+template's `boundary_layer`, and every macro's SITE with the template's site. The template's site must be
+defined in one of the LEF files, or the kit stops. A FOREIGN point moves the LEF's shapes into the GDS cell's
+frame, and a FOREIGN orientation other than N stops the check, which compares N only. A text in a subcell that
+names a pin of its cell is counted in a note and never taken as the pin's label.
+
+### Regularity
+
+`qa/klayout/regularity.py` measures two figures of a library's front end that "Challenges for Optimization of
+Transistors Array-based Via-Configurable Regular Layout" (section 2.1) asks for: the distinct poly pitches,
+the distances between the centres of neighbouring gates in one diffusion, and the distinct base patterns, the
+diff and poly of a cell compared as regions with its contacts left out. The kit writes every pitch and every
+pattern with its cells to `regularity/regularity.txt` in its out folder, and `make qa` puts the two libraries
+side by side in `build/qa/regularity.md` (committed as `doc/qa/regularity.md` by `make update-qa`). A test
+works out our library's pitches a second way, from the devices that Magic extracts with li1 and the metals
+erased, so that a source or drain node follows its diffusion alone.
+
 ### Runs
 
 | Library | Checks | Findings | Time |
 |---|---|---|---|
-| zr (14 cells) | all seven clean | 0 | 13 s (`make qa-zr QA_JOBS=2`) |
-| sky130_fd_sc_hd (437 macros, 430 row cells) | every check ran | 592, see `doc/qa/sky130_fd_sc_hd.md` | 540 s (`make qa-hd QA_JOBS=2`) |
+| zr (14 cells) | all nine clean | 0 | 14 s (`make qa-zr`) |
+| sky130_fd_sc_hd (437 macros, 430 row cells) | every check ran | 2,205, see `doc/qa/sky130_fd_sc_hd.md` | 773 s (`taskset -c 0,1 make qa-hd QA_JOBS=2`) |
 
-Both runs were made on 2026-12-21 on this project's eight-core machine with two Magic DRC runs side by side.
-
-The pin-access, LEF-against-GDS and regularity checks of the architecture are not built yet, and stand on
-`signoff/pending`.
+The sky130_fd_sc_hd run was made on 2026-12-21 on two cores of this project's machine, as CI has two, and the
+run of our library on all eight. On sky130_fd_sc_hd, Magic's DRC and extraction of the arrays take 439 s and
+OpenROAD's pin access 242 s of the 773 s.
