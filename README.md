@@ -63,10 +63,11 @@ a row.
 
 The template is a Tcl file in the form of `tech/zr_template.tcl` that gives the library's site, row height,
 routing tracks, outline layer, rails, wells, n-well band, grid, tap cell, fill cells and tap rule;
-`qa/templates/sky130_fd_sc_hd.tcl` is the one for sky130_fd_sc_hd, and `doc/qa/README.md` tells a user of
-another library how to write one and read the report. The kit prints one line a finding (`FINDING check where: what`), a table of its
-checks and a verdict. It exits 0 only when every check ran and found nothing, 1 when a check found something
-and 2 when a check could not run or an input could not be read. With `--report-only` it exits 0 once every
-check has run, whatever it found. `--jobs` runs that many Magic DRC runs side by side. `make qa-zr` runs it on
-our library, `make qa-hd` on sky130_fd_sc_hd; each writes its report to `build/qa/<library>/report.txt`. `make
-qa` runs both and puts their regularity side by side in `build/qa/regularity.md`.
+`qa/templates/sky130_fd_sc_hd.tcl` is the one for sky130_fd_sc_hd, and `doc/qa/README.md` tells a user of another
+library how to write one and read the report. The kit prints one line a finding (`FINDING check where: what`), a
+table of its checks and a verdict. It exits 0 only when every check ran and found nothing, 1 when a check found
+something and 2 when a check could not run or an input could not be read. With `--report-only` it exits 0 once
+every check has run, whatever it found. `--jobs` runs that many Magic DRC runs side by side and gives OpenROAD as
+many threads. `make qa-zr` runs it on our library, `make qa-hd` on sky130_fd_sc_hd; each writes its report to
+`build/qa/<library>/report.txt`. `make qa` runs both and puts their regularity side by side in
+`build/qa/regularity.md`.

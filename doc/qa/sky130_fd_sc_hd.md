@@ -35,7 +35,7 @@ in FS), about 0.6 s a placed cell.
 | taps | 0 | The farthest site lies 14.950 um from its nearest tap contact, in the rows with taps at the 65-site pitch; the rule is 15.0 um |
 | pairs | 560 | Five are met1.6 (minimum area) inside tapvgnd_1 and tapvgnd2_1, in every copy. The other 555 are rules of met4, met5 and via4, which only probe_p_8 and probec_p_8 carry, and Magic's rules on contacts between subcells ("Can't overlap those layers", "This layer can't abut or partially overlap between subcells"); the first error box of each lies within 1.26 um of a probe cell, and 327 of them name a probe cell among the cells they meet |
 | shorts | 16 | Every one joins a net of probe_p_8 or probec_p_8 (X, or its inner net a_361_47#) to a neighbouring tap's VPWR or VGND or to another probe cell's nets |
-| pins | 176 | 88 signal pins of 55 cells, each in N and in FS, whose preferred access point is not on a track crossing. Every point lies on a horizontal track, and 0.010 to 0.230 um from the nearest vertical track (x = 0.23 + 0.46 i um), 124 of the 176 half a track (0.230 um) from it. inv_1's A is li1 from x = 0.320 to 0.650 um, between the tracks at 0.230 and 0.690 um, so no crossing lies on it. Most are in the scan and enable flip-flops (sedfxtp, sedfxbp, sdfxbp, edfxtp) and in a222oi_1 |
+| pins | 176 | 88 signal pins of 55 cells, each in N and in FS, whose preferred access point is not on a track crossing. 87 of them have their point on a horizontal track, and 0.010 to 0.230 um from the nearest vertical track (x = 0.23 + 0.46 i um), 122 of the 174 findings half a track (0.230 um) from it. probe_p_8's X has metal only on met3 to met5, so its point is on met3, above the template's routing layers. inv_1's A is li1 from x = 0.320 to 0.650 um, between the tracks at 0.230 and 0.690 um, so no crossing lies on it. Most are in the scan and enable flip-flops (sedfxtp, sedfxbp, sdfxbp, edfxtp) and in a222oi_1 |
 | lef | 1,437 | 874 are VPWR and VGND on li1, whose LEF pins hold only the met1 rails: the li1 under them is in OBS, so the same li1 also makes 437 OBS findings (OBS on li1 larger than the GDS li1 outside the pins). 89 other pins on li1 hold less than their net's li1: 58 signal pins (clkinv_16's A, the SET_B and RESET_B of the set and reset flip-flops among them) and 31 other supply pins (KAPWR 16, VPB 8, LOWLVPWR 4, VPWRIN 3). 17 SIZE findings: ten cells have no outline on 236/0 (the fills, tap_1 and others) and seven isowell cells of 5.44 um have an outline one row high. 20 are the probe cells' pins and OBS on met1 to met5. No macro names a site other than unithd or unithddbl, and every LEF pin has a label of its name in its own cell |
 
 A finding names the cells that its error box or gap meets, so a met5 error between two probe cells' pads in
