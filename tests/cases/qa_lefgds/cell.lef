@@ -1,4 +1,4 @@
-# lg_cell as tests/cases/qa_lefgds/make_gds.py draws it, written by hand
+# lg_cell of the LEF-against-GDS tests: the LEF whose GDS tests/cases/qa_lefgds/make_gds.py draws, its numbers taken from that script
 VERSION 5.7 ;
 
 MACRO lg_cell
