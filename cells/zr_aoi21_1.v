@@ -18,9 +18,9 @@ module zr_aoi21_1 (
 
     specify
         // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00367423 pF
-        (A1 => Y) = (0.302783, 0.11657);
-        (A2 => Y) = (0.330894, 0.115374);
-        (B1 => Y) = (0.303263, 0.0843324);
+        (A1 => Y) = (0.314586, 0.11657);
+        (A2 => Y) = (0.344081, 0.115374);
+        (B1 => Y) = (0.303262, 0.0843324);
     endspecify
 endmodule
 `endcelldefine

@@ -16,7 +16,7 @@ module zr_inv_2 (
 
     specify
         // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.0074162 pF
-        (A => Y) = (0.145608, 0.0758437);
+        (A => Y) = (0.14561, 0.0758437);
     endspecify
 endmodule
 `endcelldefine

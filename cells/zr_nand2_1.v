@@ -17,8 +17,8 @@ module zr_nand2_1 (
 
     specify
         // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00524404 pF
-        (A => Y) = (0.193012, 0.122937);
-        (B => Y) = (0.205169, 0.12181);
+        (A => Y) = (0.193011, 0.122937);
+        (B => Y) = (0.205168, 0.12181);
     endspecify
 endmodule
 `endcelldefine

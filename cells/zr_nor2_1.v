@@ -17,8 +17,8 @@ module zr_nor2_1 (
 
     specify
         // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00374166 pF
-        (A => Y) = (0.279153, 0.086362);
-        (B => Y) = (0.285454, 0.0884165);
+        (A => Y) = (0.279152, 0.086362);
+        (B => Y) = (0.291193, 0.0884165);
     endspecify
 endmodule
 `endcelldefine

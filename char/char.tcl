@@ -105,7 +105,8 @@ proc char::arc_points {values key powers vdd corner max_load label} {
     for {set i 0} {$i < [llength $decks::slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set load [lindex $loads $j]
-            lassign [decks::timing [lindex $decks::slews $i] $load $max_load $corner] ramp first second stop
+            lassign [decks::timing [lindex $decks::slews $i] $load $max_load $corner] ramp start finish
+            set window [expr {($finish - $start) * 1e-9}]
             foreach edge {e1 e2} {
                 set name p${i}_${j}_$edge
                 set input_value [expr {$edge eq "e1" ? 1 : 0}]
@@ -120,7 +121,6 @@ proc char::arc_points {values key powers vdd corner max_load label} {
                 if {$slew <= 0} {
                     error "$label: at slew [lindex $decks::slews $i] ns and load $load pF the output's $output_edge transition is $slew s"
                 }
-                set window [expr {(($edge eq "e1") ? ($second - $first) : ($stop - $second)) * 1e-9}]
                 set after [dict merge $side [dict create $pin $input_value]]
                 set supply [expr {-$vdd * ([dict get $values ${name}_qvpwr] + [dict get $values ${name}_qvpb])}]
                 set energy [expr {$supply - [char::state_power $powers $after] * $window}]

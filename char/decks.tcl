@@ -14,16 +14,16 @@ namespace eval decks {
     variable slew_low 0.2
     variable slew_high 0.8
 
-    # First edge at start_ns. Each edge is followed by its ramp and a settling time of
-    # (settle_base_ns + settle_full_ns * load / max_load) * slowness of the corner, and the output must
-    # then lie within settled_share of its rail.
+    # Every edge starts at start_ns, in a transient of its own from the operating point, and is followed by its
+    # ramp and a settling time of (settle_base_ns + settle_full_ns * load / max_load) * slowness of the corner.
+    # The output must then lie within settled_share of its rail.
     variable start_ns 0.05
     variable settle_base_ns 1.0
     variable settle_full_ns 6.0
     variable slowness {tt 1.0 ss 2.5 ff 0.8}
     variable settled_share 0.01
 
-    # the run goes on past the last window, so that a measurement at its end lies inside the run
+    # the run goes on past the window, so that a measurement at its end lies inside the run
     variable tail_ns 0.01
 
     # Time step: at most a tenth of the input's ramp, between these bounds (ps). With a largest step of exactly
@@ -104,7 +104,7 @@ proc decks::static {cell corner netlist ports inputs} {
     return [list [join $lines \n]\n $expected]
 }
 
-# the times of one table point: {ramp first second stop step}, the step in ps and the rest in ns
+# the times of one edge at a table point: {ramp start end step}, the step in ps and the rest in ns
 proc decks::timing {slew load max_load corner} {
     variable start_ns
     variable settle_base_ns
@@ -120,17 +120,17 @@ proc decks::timing {slew load max_load corner} {
     }
     set ramp [expr {$slew / ($slew_high - $slew_low)}]
     set settle [expr {($settle_base_ns + $settle_full_ns * $load / $max_load) * [dict get $slowness $process]}]
-    set first $start_ns
-    set second [expr {$first + $ramp + $settle}]
-    set stop [expr {$second + $ramp + $settle}]
+    set end [expr {$start_ns + $ramp + $settle}]
     set step [expr {min($step_most_ps, max($step_least_ps, 1000.0 * $ramp / 10.0))}]
-    return [list $ramp $first $second $stop $step]
+    return [list $ramp $start_ns $end $step]
 }
 
-# The arc deck of one input pin and one side state: for every slew and load, the input rises at first and
-# falls at second. Per point p<i>_<j> (i the slew, j the load) and edge e1 (input rising) or e2 (falling) it
-# prints the delay from the input's 50% to the output's, the output's 20% to 80% transition, the charge into
-# VPWR and VPB and into the input pin over the edge's window, and the output at the window's end.
+# The arc deck of one input pin and one side state. For every slew and load, the input rises in one transient
+# and falls in another, each from the operating point with the input at its other level, so that every inner
+# node has settled before the edge. Per point p<i>_<j> (i the slew, j the load) and edge e1 (input rising) or e2
+# (falling) it prints the delay from the input's 50% to the output's, the output's 20% to 80% transition, the
+# charge into VPWR and VPB and into the input pin from the edge's start to the window's end, and the output at
+# the window's end.
 proc decks::arc {cell corner netlist ports pin side output sense max_load} {
     variable slews
     variable delay_share
@@ -158,38 +158,36 @@ proc decks::arc {cell corner netlist ports pin side output sense max_load} {
     } else {
         error "$cell: $pin to $output is $sense, and only unate arcs are characterised"
     }
-    set input_edges {e1 rise e2 fall}
+    # each input edge: its sense, and the input's level before and after it
+    set input_edges [list e1 [list rise 0 $vdd] e2 [list fall $vdd 0]]
 
     set expected {}
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set slew [lindex $slews $i]
             set load [lindex $loads $j]
-            lassign [decks::timing $slew $load $max_load $corner] ramp first second stop step
+            lassign [decks::timing $slew $load $max_load $corner] ramp start end step
             set point p${i}_$j
-            lappend lines \
-                "alter cload = [format %.6g [expr {$load * 1e-12}]]" \
-                "alter @vin\[pwl\] = \[ 0 0 [decks::ns $first] 0 [decks::ns [expr {$first + $ramp}]] $vdd [decks::ns $second] $vdd [decks::ns [expr {$second + $ramp}]] 0 \]" \
-                "tran [format %.3gp [expr {2 * $step}]] [decks::ns [expr {$stop + $tail_ns}]] 0 [format %.3gp $step]"
-            foreach {edge input_sense} $input_edges {
+            lappend lines "alter cload = [format %.6g [expr {$load * 1e-12}]]"
+            dict for {edge input} $input_edges {
+                lassign $input input_sense before after
                 set output_sense [dict get $edges $edge]
-                set from [expr {$edge eq "e1" ? $first : $second}]
-                set to [expr {$edge eq "e1" ? $second : $stop}]
                 set name ${point}_$edge
-                set window "td=[decks::ns $from]"
                 lappend lines \
-                    "meas tran ${name}_delay trig v($node) val=$mid $input_sense=1 $window targ v($out) val=$mid $output_sense=1 $window" \
-                    "meas tran ${name}_slew trig v($out) val=[expr {$output_sense eq "rise" ? $low : $high}] $output_sense=1 $window targ v($out) val=[expr {$output_sense eq "rise" ? $high : $low}] $output_sense=1 $window" \
-                    "meas tran ${name}_qvpwr integ i(vpwr) from=[decks::ns $from] to=[decks::ns $to]" \
-                    "meas tran ${name}_qvpb integ i(vpb) from=[decks::ns $from] to=[decks::ns $to]" \
-                    "meas tran ${name}_qin integ i(vin) from=[decks::ns $from] to=[decks::ns $to]" \
-                    "meas tran ${name}_end find v($out) at=[decks::ns $to]"
+                    "alter @vin\[pwl\] = \[ 0 $before [decks::ns $start] $before [decks::ns [expr {$start + $ramp}]] $after \]" \
+                    "tran [format %.3gp [expr {2 * $step}]] [decks::ns [expr {$end + $tail_ns}]] 0 [format %.3gp $step]" \
+                    "meas tran ${name}_delay trig v($node) val=$mid $input_sense=1 targ v($out) val=$mid $output_sense=1" \
+                    "meas tran ${name}_slew trig v($out) val=[expr {$output_sense eq "rise" ? $low : $high}] $output_sense=1 targ v($out) val=[expr {$output_sense eq "rise" ? $high : $low}] $output_sense=1" \
+                    "meas tran ${name}_qvpwr integ i(vpwr) from=[decks::ns $start] to=[decks::ns $end]" \
+                    "meas tran ${name}_qvpb integ i(vpb) from=[decks::ns $start] to=[decks::ns $end]" \
+                    "meas tran ${name}_qin integ i(vin) from=[decks::ns $start] to=[decks::ns $end]" \
+                    "meas tran ${name}_end find v($out) at=[decks::ns $end]"
                 foreach figure {delay slew qvpwr qvpb qin end} {
                     lappend lines "echo \"${name}_$figure = \$&${name}_$figure\" >> values.txt"
                     lappend expected ${name}_$figure
                 }
+                lappend lines "destroy all"
             }
-            lappend lines "destroy all"
         }
     }
     lappend lines ".endc" ".end"

@@ -581,3 +581,18 @@ comments true, OpenROAD's frame of an FS access point, a LEF ORIGIN, a track off
 that is vertical, a bus pin, two PORTs, a POLYGON pin, a label on a shape's edge and a ring in the GDS. It did not
 list the access points that OpenROAD does not prefer (its Tcl gives no way to), nor run ``make test`` or
 ``signoff``.
+
+What was found in the Liberty tables after the QA kit was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - I1. zr_aoi21_1's A1 and A2 rise delays read up to 8% fast, taken just after the opposite edge
+     - high
+     - Every arc deck edge starts from its settled operating point
+     - tables_settled rows (``signoff run``, spec), ``tests/test_tables_bench.tcl`` (tables_bench/unsettled_liberty_misses)

@@ -52,6 +52,13 @@ proc bench_run {bench name text expected} {
     return [dict get [bench_runs $bench [list [list $name $text $expected]]] $name]
 }
 
+# the kit's models at tt_025C_1v80, with the given gmin
+proc bench_kit {gmin} {
+    set corner [dict get $zr::corners tt_025C_1v80]
+    return [list ".lib [ngspice::lib_path] [dict get $corner process]" ".option gmin=$gmin" \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
+}
+
 proc bench_near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }

@@ -89,16 +89,16 @@ case char/loads_geometric {
 
 # a slow corner settles longer, and every window holds its ramp
 case char/timing_windows {
-    lassign [decks::timing 1.5 0.08 0.08 tt_025C_1v80] ramp first second stop step
+    lassign [decks::timing 1.5 0.08 0.08 tt_025C_1v80] ramp start end step
     expect {abs($ramp - 2.5) < 1e-9} $ramp
-    expect {abs(($second - $first) - (2.5 + 7.0)) < 1e-9} "[expr {$second - $first}]"
-    lassign [decks::timing 1.5 0.08 0.08 ss_100C_1v60] ramp first second stop
-    expect {abs(($stop - $second) - (2.5 + 17.5)) < 1e-9} "[expr {$stop - $second}]"
-    lassign [decks::timing 0.01 0.0005 0.08 tt_025C_1v80] ramp first second stop step
+    expect {abs(($end - $start) - (2.5 + 7.0)) < 1e-9} "[expr {$end - $start}]"
+    lassign [decks::timing 1.5 0.08 0.08 ss_100C_1v60] ramp start end
+    expect {abs(($end - $start) - (2.5 + 17.5)) < 1e-9} "[expr {$end - $start}]"
+    lassign [decks::timing 0.01 0.0005 0.08 tt_025C_1v80] ramp start end step
     expect {abs($step - 1.6667) < 1e-4} $step
-    lassign [decks::timing 0.005 0.0005 0.08 tt_025C_1v80] ramp first second stop step
+    lassign [decks::timing 0.005 0.0005 0.08 tt_025C_1v80] ramp start end step
     expect {$step == 1.2} $step
-    lassign [decks::timing 0.2823 0.0005 0.08 tt_025C_1v80] ramp first second stop step
+    lassign [decks::timing 0.2823 0.0005 0.08 tt_025C_1v80] ramp start end step
     expect {$step == 5} $step
 }
 

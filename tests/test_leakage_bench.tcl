@@ -10,13 +10,6 @@ proc bench_standins {cells_file} {
     return [list ".param vdd=1.8" ".include [file normalize $cells_file]"]
 }
 
-# the kit's models at tt_025C_1v80, with the given gmin
-proc bench_kit {gmin} {
-    set corner [dict get $zr::corners tt_025C_1v80]
-    return [list ".lib [ngspice::lib_path] [dict get $corner process]" ".option gmin=$gmin" \
-        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
-}
-
 # Stand-in supply nodes at 1.8 V carry the shunt's 1.8 V / 1e19 ohm = 0.00018 fA each, so a figure of VPWR and VPB
 # holds 0.00036 fA more than Ohm's law gives.
 set standin_share 0.00036

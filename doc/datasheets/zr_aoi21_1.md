@@ -20,9 +20,9 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A1 | input | 2.033 | 1.944 | 2.115 |
-| A2 | input | 1.690 | 1.600 | 1.765 |
-| B1 | input | 1.617 | 1.533 | 1.691 |
+| A1 | input | 2.066 | 1.970 | 2.144 |
+| A2 | input | 1.699 | 1.607 | 1.772 |
+| B1 | input | 1.617 | 1.533 | 1.689 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.
@@ -80,12 +80,12 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 
 | Arc | Sense | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| A1 to Y | negative unate | tt_025C_1v80 | 302.8 | 116.6 | 274.6 | 85.0 |
-| A1 to Y | negative unate | ss_100C_1v60 | 595.5 | 217.5 | 572.2 | 184.7 |
-| A1 to Y | negative unate | ff_n40C_1v95 | 190.2 | 76.9 | 162.8 | 62.3 |
-| A2 to Y | negative unate | tt_025C_1v80 | 330.9 | 115.4 | 302.3 | 83.2 |
-| A2 to Y | negative unate | ss_100C_1v60 | 649.6 | 222.1 | 622.5 | 184.1 |
-| A2 to Y | negative unate | ff_n40C_1v95 | 206.9 | 76.2 | 180.9 | 56.8 |
+| A1 to Y | negative unate | tt_025C_1v80 | 314.6 | 116.6 | 274.6 | 85.0 |
+| A1 to Y | negative unate | ss_100C_1v60 | 614.7 | 217.5 | 572.2 | 184.7 |
+| A1 to Y | negative unate | ff_n40C_1v95 | 198.5 | 76.9 | 162.8 | 62.3 |
+| A2 to Y | negative unate | tt_025C_1v80 | 344.1 | 115.4 | 302.3 | 83.2 |
+| A2 to Y | negative unate | ss_100C_1v60 | 669.7 | 222.1 | 622.5 | 184.1 |
+| A2 to Y | negative unate | ff_n40C_1v95 | 215.9 | 76.2 | 180.9 | 56.8 |
 | B1 to Y | negative unate | tt_025C_1v80 | 303.3 | 84.3 | 302.3 | 62.5 |
 | B1 to Y | negative unate | ss_100C_1v60 | 597.8 | 132.6 | 622.4 | 97.9 |
 | B1 to Y | negative unate | ff_n40C_1v95 | 191.8 | 55.7 | 180.5 | 55.1 |

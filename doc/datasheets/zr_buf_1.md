@@ -14,7 +14,7 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 1.679 | 1.593 | 1.748 |
+| A | input | 1.678 | 1.593 | 1.748 |
 | X | output |  |  |  |
 
 The Liberty gives no capacitance for X.

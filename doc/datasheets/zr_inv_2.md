@@ -14,7 +14,7 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 3.228 | 3.059 | 3.367 |
+| A | input | 3.225 | 3.056 | 3.367 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.

@@ -16,8 +16,8 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 2.129 | 2.044 | 2.199 |
-| B | input | 1.721 | 1.633 | 1.792 |
+| A | input | 2.127 | 2.042 | 2.198 |
+| B | input | 1.719 | 1.631 | 1.791 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.

@@ -16,8 +16,8 @@ Capacitances are taken from each corner's Liberty.
 
 | Pin | Direction | C at tt_025C_1v80 (fF) | C at ss_100C_1v60 (fF) | C at ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A | input | 2.144 | 2.057 | 2.214 |
-| B | input | 1.733 | 1.646 | 1.803 |
+| A | input | 2.142 | 2.057 | 2.214 |
+| B | input | 1.736 | 1.649 | 1.807 |
 | Y | output |  |  |  |
 
 The Liberty gives no capacitance for Y.
@@ -66,9 +66,9 @@ Every arc is given at the typical point of the tables, index (3, 3) counted from
 | A to Y | negative unate | tt_025C_1v80 | 279.2 | 86.4 | 281.8 | 55.4 |
 | A to Y | negative unate | ss_100C_1v60 | 551.7 | 136.3 | 585.3 | 87.5 |
 | A to Y | negative unate | ff_n40C_1v95 | 177.8 | 56.9 | 167.4 | 49.2 |
-| B to Y | negative unate | tt_025C_1v80 | 285.5 | 88.4 | 281.8 | 57.9 |
-| B to Y | negative unate | ss_100C_1v60 | 562.7 | 138.1 | 585.3 | 92.9 |
-| B to Y | negative unate | ff_n40C_1v95 | 178.6 | 59.6 | 167.5 | 51.3 |
+| B to Y | negative unate | tt_025C_1v80 | 291.2 | 88.4 | 281.8 | 57.9 |
+| B to Y | negative unate | ss_100C_1v60 | 570.8 | 138.1 | 585.3 | 92.9 |
+| B to Y | negative unate | ff_n40C_1v95 | 181.9 | 59.6 | 167.5 | 51.3 |
 
 ### sky130_fd_sc_hd__nor2_1
 
