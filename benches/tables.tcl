@@ -11,12 +11,13 @@ namespace eval tables {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
     variable deck_path benches/tables.sp
 
-    # Points of every table as {kind slew load}, positions on the characteriser's axes counted from 0, "last"
-    # for the last index. A position halfway between two indices (2.5) is the geometric mean of their values.
-    variable points {
-        settled 0 0
-        settled last 0
-    }
+    # Points of every table, as positions on the characteriser's axes counted from 0, "last" for the last index.
+    # A position halfway between two indices (2.5) is the geometric mean of their values. Settled points are
+    # {slew load} pairs. Between index points, the middle of every slew interval is taken at each of
+    # between_loads, and the middle of every load interval at each of between_slews.
+    variable settled {0 0 last 0}
+    variable between_loads {0.5 4.5 8.5 12.5}
+    variable between_slews {0 4 last}
 
     # a table value is within max(share * |ngspice|, least_ps) of ngspice
     variable share 0.05
@@ -42,10 +43,32 @@ proc tables::axis_value {axis position} {
     return [format %.6g [expr {sqrt([lindex $axis $low] * [lindex $axis [expr {$low + 1}]])}]]
 }
 
+# the bench's points as a list of kind, slew position and load position
+proc tables::points {} {
+    variable settled
+    variable between_loads
+    variable between_slews
+    set points {}
+    foreach {slew load} $settled {
+        lappend points settled $slew $load
+    }
+    for {set k 0} {$k < [llength $decks::slews] - 1} {incr k} {
+        foreach load $between_loads {
+            lappend points between [expr {$k + 0.5}] $load
+        }
+    }
+    for {set k 0} {$k < [llength $decks::load_positions] - 1} {incr k} {
+        foreach slew $between_slews {
+            lappend points between $slew [expr {$k + 0.5}]
+        }
+    }
+    return $points
+}
+
 # the deck's points: {name kind slew_position load_position slew_ns}
 proc tables::point_list {{points ""}} {
     if {$points eq ""} {
-        set points $tables::points
+        set points [tables::points]
     }
     set listed {}
     set index 0
@@ -168,6 +191,31 @@ proc tables::instance_lines {instance} {
         "e$tag n_$tag 0 y_$tag 0 {1/vdd}"]
 }
 
+# the tags of the instances whose output follows the input in this sense
+proc tables::tags {instances sense} {
+    set tags {}
+    foreach instance $instances {
+        if {[dict get $instance sense] eq $sense} {
+            lappend tags [dict get $instance tag]
+        }
+    }
+    return $tags
+}
+
+# the body of a loop over the instances' tags: the delay and the transition of one output edge, printed in ps
+proc tables::measure_lines {input_edge edge} {
+    set stem "{\$tag}_{\$point}_$edge"
+    set start [expr {$edge eq "rise" ? $decks::slew_low : $decks::slew_high}]
+    set end [expr {$edge eq "rise" ? $decks::slew_high : $decks::slew_low}]
+    set lines [list \
+        "  meas tran ${stem}_delay trig v(ramp) val=$decks::delay_share $input_edge=1 targ v(n_{\$tag}) val=$decks::delay_share $edge=1" \
+        "  meas tran ${stem}_transition trig v(n_{\$tag}) val=$start $edge=1 targ v(n_{\$tag}) val=$end $edge=1"]
+    foreach figure {delay transition} {
+        lappend lines "  let ps = 1e12 * ${stem}_$figure" "  echo \"${stem}_${figure}_ps = \$&ps\""
+    }
+    return $lines
+}
+
 # One transient from the operating point with the input at the other level: the input's edge, then the
 # slowest corner's settling time for the heaviest load of the point.
 proc tables::edge_lines {instances point input_edge} {
@@ -186,21 +234,13 @@ proc tables::edge_lines {instances point input_edge} {
     set from [expr {$input_edge eq "rise" ? 0 : 1}]
     set to [expr {1 - $from}]
     lappend lines "alter @vramp\[pwl\] = \[ 0 $from [decks::ns $start] $from [decks::ns [expr {$start + $ramp}]] $to \]" \
-        "tran [format %.3gp [expr {2 * $step}]] [decks::ns [expr {$stop + $decks::tail_ns}]] 0 [format %.3gp $step]"
+        [decks::tran $step $stop]
 
-    set low $decks::slew_low
-    set high $decks::slew_high
-    foreach instance $instances {
-        set tag [dict get $instance tag]
-        set edge [tables::output_edge [dict get $instance sense] $input_edge]
-        set stem ${tag}_${name}_$edge
-        set start [expr {$edge eq "rise" ? $low : $high}]
-        set end [expr {$edge eq "rise" ? $high : $low}]
-        lappend lines \
-            "meas tran ${stem}_delay trig v(ramp) val=$decks::delay_share $input_edge=1 targ v(n_$tag) val=$decks::delay_share $edge=1" \
-            "meas tran ${stem}_transition trig v(n_$tag) val=$start $edge=1 targ v(n_$tag) val=$end $edge=1"
-        foreach figure {delay transition} {
-            lappend lines "let ps = 1e12 * ${stem}_$figure" "echo \"${stem}_${figure}_ps = \$&ps\""
+    lappend lines "set point = $name"
+    foreach sense {negative positive} {
+        set edge [tables::output_edge $sense $input_edge]
+        if {[llength [tables::tags $instances $sense]]} {
+            lappend lines "foreach tag \$$sense" {*}[tables::measure_lines $input_edge $edge] "end"
         }
     }
     lappend lines "destroy all"
@@ -241,7 +281,10 @@ proc tables::deck {cells {netlists {}} {points ""}} {
     foreach instance $instances {
         lappend lines "" {*}[tables::instance_lines $instance]
     }
-    lappend lines "" ".control"
+    lappend lines "" ".control" "* the instances whose output falls as the input rises, and those whose output rises with it"
+    foreach sense {negative positive} {
+        lappend lines "set $sense = ( [tables::tags $instances $sense] )"
+    }
     foreach point $listed {
         foreach input_edge {rise fall} {
             lappend lines "" "* [lindex $point 0], input $input_edge"

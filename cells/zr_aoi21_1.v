@@ -17,7 +17,7 @@ module zr_aoi21_1 (
     assign Y = !((A1 & A2) | B1);
 
     specify
-        // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00367423 pF
+        // cell_rise and cell_fall in ns at index (4, 6) of the tables, counted from 0: input slew 0.1225 ns, load 0.00367423 pF
         (A1 => Y) = (0.314586, 0.11657);
         (A2 => Y) = (0.344081, 0.115374);
         (B1 => Y) = (0.303262, 0.0843324);

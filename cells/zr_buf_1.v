@@ -15,7 +15,7 @@ module zr_buf_1 (
     assign X = A;
 
     specify
-        // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00547723 pF
+        // cell_rise and cell_fall in ns at index (4, 6) of the tables, counted from 0: input slew 0.1225 ns, load 0.00547723 pF
         (A => X) = (0.20709, 0.194233);
     endspecify
 endmodule

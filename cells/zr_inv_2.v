@@ -15,7 +15,7 @@ module zr_inv_2 (
     assign Y = !A;
 
     specify
-        // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.0074162 pF
+        // cell_rise and cell_fall in ns at index (4, 6) of the tables, counted from 0: input slew 0.1225 ns, load 0.0074162 pF
         (A => Y) = (0.14561, 0.0758437);
     endspecify
 endmodule

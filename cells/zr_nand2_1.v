@@ -16,7 +16,7 @@ module zr_nand2_1 (
     assign Y = !(A & B);
 
     specify
-        // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00524404 pF
+        // cell_rise and cell_fall in ns at index (4, 6) of the tables, counted from 0: input slew 0.1225 ns, load 0.00524404 pF
         (A => Y) = (0.193011, 0.122937);
         (B => Y) = (0.205168, 0.12181);
     endspecify

@@ -16,7 +16,7 @@ module zr_nor2_1 (
     assign Y = !(A | B);
 
     specify
-        // cell_rise and cell_fall in ns at index (3, 3) of the tables, counted from 0: input slew 0.1225 ns, load 0.00374166 pF
+        // cell_rise and cell_fall in ns at index (4, 6) of the tables, counted from 0: input slew 0.1225 ns, load 0.00374166 pF
         (A => Y) = (0.279152, 0.086362);
         (B => Y) = (0.291193, 0.0884165);
     endspecify

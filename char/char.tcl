@@ -156,12 +156,12 @@ proc char::slowest {sides} {
     return $chosen
 }
 
-# a 7 x 7 table of one figure and edge, rows by slew
+# a table of one figure and edge, rows by slew
 proc char::table {chosen edge figure} {
     set rows {}
     for {set i 0} {$i < [llength $decks::slews]} {incr i} {
         set row {}
-        for {set j 0} {$j < $decks::points} {incr j} {
+        for {set j 0} {$j < [llength $decks::load_positions]} {incr j} {
             lappend row [dict get $chosen [list $i $j] $edge $figure]
         }
         lappend rows $row
@@ -170,14 +170,14 @@ proc char::table {chosen edge figure} {
 }
 
 # A pin's capacitance in pF for each input edge, {rise C fall C}: its charge over the swing at the typical
-# point, the greatest over the side states. sides is a list of {side points} of one arc.
-proc char::pin_capacitance {sides sense vdd} {
+# point {i j}, the greatest over the side states. sides is a list of {side points} of one arc.
+proc char::pin_capacitance {sides sense vdd typical} {
     set capacitance [dict create]
     set input_rise [expr {$sense eq "positive" ? "rise" : "fall"}]
     set input_fall [expr {$sense eq "positive" ? "fall" : "rise"}]
     foreach item $sides {
         lassign $item side points
-        set point [dict get $points $decks::typical]
+        set point [dict get $points $typical]
         foreach {input_edge output_edge} [list rise $input_rise fall $input_fall] {
             set value [expr {[dict get $point $output_edge input_charge] / $vdd * 1e12}]
             if {![dict exists $capacitance $input_edge] || $value > [dict get $capacitance $input_edge]} {
@@ -219,6 +219,7 @@ proc char::figures {cell corner planned results} {
     set timing {}
     set capacitance [dict create]
     dict for {arc sides} $by_arc {
+        set typical [decks::typical $decks::slews [decks::loads [cells::get $cell max_load]]]
         lassign $arc pin output sense
         set chosen [char::slowest $sides]
         set tables [dict create]
@@ -231,7 +232,7 @@ proc char::figures {cell corner planned results} {
         }
         lappend timing [dict create pin $pin output $output sense $sense tables $tables]
         # a pin that drives several outputs takes the greatest of its arcs
-        dict for {edge value} [char::pin_capacitance $sides $sense $vdd] {
+        dict for {edge value} [char::pin_capacitance $sides $sense $vdd $typical] {
             if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
                 dict set capacitance $pin $edge $value
             }

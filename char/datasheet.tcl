@@ -174,9 +174,12 @@ proc datasheet::read_liberty {cell corner path} {
             }
             set figures [dict create sense [liberty_read::simple $timing timing_sense]]
             foreach table {cell_rise cell_fall rise_transition fall_transition} {
-                lassign [liberty_read::point [liberty_read::group $timing $table] {*}$decks::typical] value slew load
+                set values [liberty_read::group $timing $table]
+                lassign [liberty_read::table $values] slews loads
+                set typical [decks::typical $slews $loads]
+                lassign [liberty_read::point $values {*}$typical] value slew load
                 dict set figures $table $value
-                lappend points [list $slew $load]
+                lappend points [list $slew $load $typical]
             }
             dict set arcs $key $figures
         }
@@ -510,8 +513,8 @@ proc datasheet::page {figures} {
     # timing
     set arcs [dict get $figures by_corner $typical arcs]
     if {[dict size $arcs]} {
-        lassign [dict get $figures point] slew load
-        lassign $decks::typical i j
+        lassign [dict get $figures point] slew load typical
+        lassign $typical i j
         set thresholds [dict get $figures thresholds]
         lappend lines "" "## Timing" ""
         lappend lines "Every arc is given at the typical point of the tables, index ($i, $j) counted from 0, which stands for an input slew of $slew ns and a load of $load pF.\

@@ -1,13 +1,18 @@
 # characterisation decks: one static deck a cell and corner, one arc deck a pin and side state
 
 namespace eval decks {
-    # input slews (20% to 80%, ns), the kit's own seven
-    variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.6507 1.5}
-    variable smallest_load 0.0005
-    variable points 7
+    # Input slews (20% to 80%, ns): the kit's own seven, and more where the delay bends, so that OpenSTA's
+    # bilinear reading between index points stays within 5% or 2 ps of ngspice.
+    variable slews {0.01 0.0231 0.0531 0.0807 0.1225 0.186 0.2823 0.4286 0.6507 0.988 1.217 1.5}
 
-    # the typical point of every table, counted from 0: the datasheet's and the pin capacitance's
-    variable typical {3 3}
+    # Loads as positions p on a geometric scale, smallest_load * (max_load / smallest_load) ** (p / 6): the seven
+    # whole positions, and more where the delay bends, most of them around the middle.
+    variable smallest_load 0.0005
+    variable load_positions {0 1 1.5 2 2.5 2.75 3 3.25 3.5 4 4.5 5 5.5 6}
+
+    # the typical point of every table, the datasheet's, the Verilog delays' and the pin capacitance's: this
+    # slew, and the load at the middle of the scale
+    variable typical_slew 0.1225
 
     # thresholds, as shares of the supply
     variable delay_share 0.5
@@ -23,7 +28,9 @@ namespace eval decks {
     variable slowness {tt 1.0 ss 2.5 ff 0.8}
     variable settled_share 0.01
 
-    # the run goes on past the window, so that a measurement at its end lies inside the run
+    # The run goes on past the window, so that a measurement at its end lies inside the run, and stops on a whole
+    # number of print steps. At ff_n40C_1v95, zr_aoi21_1's A1 deck stopped with 'timestep too small' on its very last
+    # step at 0.988 ns and 7.8 fF with a stop of 5.94917 ns, and ran through with 5.95 ns.
     variable tail_ns 0.01
 
     # Time step: at most a tenth of the input's ramp, between these bounds (ps). With a largest step of exactly
@@ -33,19 +40,38 @@ namespace eval decks {
     variable step_most_ps 5
 }
 
-# seven loads in pF, geometric from the smallest to max_load
+# the loads in pF, from the smallest to max_load
 proc decks::loads {max_load} {
     variable smallest_load
-    variable points
+    variable load_positions
     if {![string is double -strict $max_load] || $max_load <= $smallest_load} {
         error "a largest load of '$max_load' pF is not above the smallest, $smallest_load pF"
     }
+    set last [lindex $load_positions end]
     set loads {}
-    for {set index 0} {$index < $points} {incr index} {
-        set load [expr {$smallest_load * pow($max_load / $smallest_load, double($index) / ($points - 1))}]
-        lappend loads [format %.6g $load]
+    foreach position $load_positions {
+        lappend loads [format %.6g [expr {$smallest_load * pow($max_load / $smallest_load, double($position) / $last)}]]
     }
     return $loads
+}
+
+# The indices {i j} of the typical point on a table's slews and loads. The loads' middle is the geometric mean
+# of their ends, and either value must stand on its axis.
+proc decks::typical {slews loads} {
+    variable typical_slew
+    set i [lsearch -exact -real $slews $typical_slew]
+    if {$i < 0} {
+        error "the slews {$slews} hold no typical slew of $typical_slew ns"
+    }
+    set middle [expr {sqrt([lindex $loads 0] * [lindex $loads end])}]
+    set j 0
+    foreach load $loads {
+        if {abs($load - $middle) <= 1e-4 * $middle} {
+            return [list $i $j]
+        }
+        incr j
+    }
+    error "the loads {$loads} hold no middle load of [format %.6g $middle] pF"
 }
 
 proc decks::corner {name} {
@@ -136,7 +162,6 @@ proc decks::arc {cell corner netlist ports pin side output sense max_load} {
     variable delay_share
     variable slew_low
     variable slew_high
-    variable tail_ns
     set vdd [dict get [decks::corner $corner] vdd]
     set loads [decks::loads $max_load]
     set node [string tolower $pin]
@@ -175,7 +200,7 @@ proc decks::arc {cell corner netlist ports pin side output sense max_load} {
                 set name ${point}_$edge
                 lappend lines \
                     "alter @vin\[pwl\] = \[ 0 $before [decks::ns $start] $before [decks::ns [expr {$start + $ramp}]] $after \]" \
-                    "tran [format %.3gp [expr {2 * $step}]] [decks::ns [expr {$end + $tail_ns}]] 0 [format %.3gp $step]" \
+                    [decks::tran $step $end] \
                     "meas tran ${name}_delay trig v($node) val=$mid $input_sense=1 targ v($out) val=$mid $output_sense=1" \
                     "meas tran ${name}_slew trig v($out) val=[expr {$output_sense eq "rise" ? $low : $high}] $output_sense=1 targ v($out) val=[expr {$output_sense eq "rise" ? $high : $low}] $output_sense=1" \
                     "meas tran ${name}_qvpwr integ i(vpwr) from=[decks::ns $start] to=[decks::ns $end]" \
@@ -192,6 +217,15 @@ proc decks::arc {cell corner netlist ports pin side output sense max_load} {
     }
     lappend lines ".endc" ".end"
     return [list [join $lines \n]\n $expected]
+}
+
+# the transient command of one edge: a largest step of step ps, and a stop past end (ns) on a whole number of
+# print steps of twice that
+proc decks::tran {step end} {
+    variable tail_ns
+    set print [format %.3g [expr {2 * $step}]]
+    set stop [expr {ceil(($end + $tail_ns) * 1000.0 / $print - 1e-9) * $print / 1000.0}]
+    return "tran ${print}p [decks::ns $stop] 0 [format %.3gp $step]"
 }
 
 proc decks::ns {value} {

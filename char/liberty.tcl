@@ -27,6 +27,11 @@ proc liberty::function {function} {
     return "($function)"
 }
 
+# a table template's name, by its kind and the characteriser's slews and loads: delay_12x14
+proc liberty::template {kind} {
+    return ${kind}_[llength $decks::slews]x[llength $decks::load_positions]
+}
+
 proc liberty::table {name template slews loads rows depth} {
     set pad [string repeat $liberty::indent $depth]
     set lines [list "$pad$name (\"$template\") \{" \
@@ -81,11 +86,11 @@ proc liberty::header {figures} {
         "    voltage_map (\"VPB\", [liberty::number $vdd]);" \
         "    voltage_map (\"VGND\", 0);" \
         "    voltage_map (\"VNB\", 0);" \
-        "    lu_table_template (\"delay_7x7\") \{" \
+        "    lu_table_template (\"[liberty::template delay]\") \{" \
         "        variable_1 : input_net_transition;" \
         "        variable_2 : total_output_net_capacitance;" \
         "    \}" \
-        "    power_lut_template (\"energy_7x7\") \{" \
+        "    power_lut_template (\"[liberty::template energy]\") \{" \
         "        variable_1 : input_transition_time;" \
         "        variable_2 : total_output_net_capacitance;" \
         "    \}"]
@@ -166,13 +171,13 @@ proc liberty::write {figures} {
                 "                timing_sense : \"[dict get $arc sense]_unate\";" \
                 "                timing_type : \"combinational\";"
             foreach name {cell_rise cell_fall rise_transition fall_transition} {
-                lappend lines {*}[liberty::table $name delay_7x7 $slews $loads [dict get $tables $name] 4]
+                lappend lines {*}[liberty::table $name [liberty::template delay] $slews $loads [dict get $tables $name] 4]
             }
             lappend lines "            \}" \
                 "            internal_power () \{" \
                 "                related_pin : \"[dict get $arc pin]\";"
             foreach name {rise_power fall_power} {
-                lappend lines {*}[liberty::table $name energy_7x7 $slews $loads [dict get $tables $name] 4]
+                lappend lines {*}[liberty::table $name [liberty::template energy] $slews $loads [dict get $tables $name] 4]
             }
             lappend lines "            \}"
         }

@@ -80,7 +80,10 @@ proc verilog::read_cell {cell path} {
             }
             set figures [dict create pin $related output $name sense [liberty_read::simple $timing timing_sense]]
             foreach {table key} {cell_rise rise cell_fall fall} {
-                lassign [liberty_read::point [liberty_read::group $timing $table] {*}$decks::typical] value slew load
+                set values [liberty_read::group $timing $table]
+                lassign [liberty_read::table $values] slews loads
+                set typical [decks::typical $slews $loads]
+                lassign [liberty_read::point $values {*}$typical] value slew load
                 if {$value < 0} {
                     error "[liberty_read::where $timing]: $table of $cell from $related to $name is $value ns at the typical point"
                 }
@@ -90,6 +93,7 @@ proc verilog::read_cell {cell path} {
                 dict set figures $key $value
                 dict set figures slew $slew
                 dict set figures load $load
+                dict set figures typical $typical
             }
             lappend arcs $figures
         }
@@ -151,7 +155,11 @@ proc verilog::module {cell path} {
     if {[llength $arcs]} {
         lappend lines "" "    specify"
         set points [lsort -unique [lmap arc $arcs {list [dict get $arc slew] [dict get $arc load]}]]
-        lassign $decks::typical i j
+        set indices [lsort -unique [lmap arc $arcs {dict get $arc typical}]]
+        if {[llength $indices] > 1} {
+            error "$cell: its tables put the typical point at [llength $indices] indices, and the comment states one"
+        }
+        lassign [lindex $indices 0] i j
         set point "index ($i, $j) of the tables, counted from 0"
         if {[llength $points] == 1} {
             lassign [lindex $points 0] slew load

@@ -596,3 +596,7 @@ What was found in the Liberty tables after the QA kit was built.
      - high
      - Every arc deck edge starts from its settled operating point
      - tables_settled rows (``signoff run``, spec), ``tests/test_tables_bench.tcl`` (tables_bench/unsettled_liberty_misses)
+   * - I2. OpenSTA read zr_inv_2's fall delay 8.6 ps fast between the kit's seven slews
+     - high
+     - Twelve slews and fourteen loads, with points where the delay bends
+     - tables_between rows (``signoff run``, spec), ``tests/test_tables_bench.tcl`` (tables_bench/coarse_liberty_misses_between)

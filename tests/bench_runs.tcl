@@ -7,7 +7,7 @@ proc bench_text {deck header} {
     set lines [linsert [split $deck \n] 1 {*}$header]
     set out {}
     foreach line $lines {
-        if {[regexp {^\s*echo "\$?\w+ = \$&\w+"$} $line]} {
+        if {[regexp {^\s*echo "[^"]+ = \$&\w+"$} $line]} {
             append line " >> values.txt"
         }
         lappend out $line

@@ -81,10 +81,23 @@ case char/missing_netlist {
 
 case char/loads_geometric {
     set loads [decks::loads 0.08]
-    expect {[llength $loads] == 7 && [lindex $loads 0] == 0.0005 && [lindex $loads end] == 0.08} $loads
-    expect {abs([lindex $loads 3] - sqrt(0.0005 * 0.08)) < 1e-8} $loads
+    expect {[llength $loads] == [llength $decks::load_positions] && [lindex $loads 0] == 0.0005 && [lindex $loads end] == 0.08} $loads
+    set middle [lsearch -exact $decks::load_positions 3]
+    expect {abs([lindex $loads $middle] - sqrt(0.0005 * 0.08)) < 1e-8} $loads
+    set half [lsearch -exact $decks::load_positions 2.5]
+    expect {abs([lindex $loads $half] - 0.0005 * pow(160, 2.5 / 6)) < 1e-8} $loads
     expect_error "*not above the smallest*" { decks::loads 0.0005 }
     expect_error "*not above the smallest*" { decks::loads nokit }
+}
+
+# the typical point by value: the typical slew and the loads' geometric middle
+case char/typical_point {
+    lassign [decks::typical $decks::slews [decks::loads 0.08]] i j
+    expect {[lindex $decks::slews $i] == 0.1225} "$i $j"
+    expect {abs([lindex [decks::loads 0.08] $j] - sqrt(0.0005 * 0.08)) < 1e-8} "$i $j"
+    expect {[decks::typical {0.01 0.1225 1.5} {0.001 0.002 0.01 0.1}] eq {1 2}}
+    expect_error "*hold no typical slew of 0.1225 ns" { decks::typical {0.01 0.1 1.5} {0.001 0.01 0.1} }
+    expect_error "*hold no middle load of 0.01 pF" { decks::typical {0.01 0.1225 1.5} {0.001 0.02 0.1} }
 }
 
 # a slow corner settles longer, and every window holds its ramp
@@ -108,8 +121,8 @@ case char/timing_windows {
 proc char_values {delays {end_rise 1.8} {end_fall 0.0} {slew 20e-12}} {
     lassign $delays rise fall
     set values [dict create]
-    for {set i 0} {$i < 7} {incr i} {
-        for {set j 0} {$j < 7} {incr j} {
+    for {set i 0} {$i < [llength $decks::slews]} {incr i} {
+        for {set j 0} {$j < [llength $decks::load_positions]} {incr j} {
             foreach edge {e1 e2} delay [list $fall $rise] end [list $end_fall $end_rise] charge {-5.4e-15 5.4e-15} {
                 set name p${i}_${j}_$edge
                 dict set values ${name}_delay $delay
@@ -166,10 +179,10 @@ case char/slowest_both_orders {
 case char/pin_capacitance_both_orders {
     set small [char::arc_points [char_values {50e-12 30e-12}] $char_key $char_powers 1.8 $char_corner 0.08 small]
     set values [char_values {50e-12 30e-12}]
-    dict set values p3_3_e1_qin -9e-15
+    dict set values p4_6_e1_qin -9e-15
     set large [char::arc_points $values $char_key $char_powers 1.8 $char_corner 0.08 large]
     foreach sides [list [list [list {B 0} $small] [list {B 1} $large]] [list [list {B 1} $large] [list {B 0} $small]]] {
-        set capacitance [char::pin_capacitance $sides negative 1.8]
+        set capacitance [char::pin_capacitance $sides negative 1.8 {4 6}]
         expect {abs([dict get $capacitance rise] - 0.005) < 1e-9} $capacitance
         expect {abs([dict get $capacitance fall] - 0.003) < 1e-9} $capacitance
     }
@@ -264,8 +277,8 @@ case char/ideal_inverter_own_step {
     set loads [decks::loads 0.01]
     foreach {name resistance factor} [list cell_rise 10e3 [expr {log(2)}] cell_fall 5e3 [expr {log(2)}] \
         rise_transition 10e3 [expr {log(4)}] fall_transition 5e3 [expr {log(4)}]] {
-        for {set i 0} {$i < 7} {incr i} {
-            for {set j 0} {$j < 7} {incr j} {
+        for {set i 0} {$i < [llength $decks::slews]} {incr i} {
+            for {set j 0} {$j < [llength $decks::load_positions]} {incr j} {
                 set value [lindex [liberty_read::point [liberty_read::group $timing $name] $i $j] 0]
                 set expected [expr {$resistance * ([lindex $loads $j] * 1e-12 + 1e-15) * $factor * 1e9}]
                 char_close $value $expected 0.05 "$name ($i, $j)" 0.002

@@ -1,5 +1,4 @@
-# the tables bench: its allowance and picks, its readers' refusals, OpenSTA's reading against a hand
-# interpolation, a stand-in inverter with a closed form, and the Liberty of zr_aoi21_1 from before its edges settled
+# the tables bench: its allowance, picks and readers, OpenSTA against a hand interpolation, a stand-in with a closed form, and two earlier Liberty files
 source tests/bench_runs.tcl
 source benches/tables_post.tcl
 source char/liberty_read.tcl
@@ -200,32 +199,57 @@ case tables_bench/ideal_inverter_closed_form {
     }
 }
 
+# The slowest side state's figures of the instances at the points, from one run of the bench's deck on the
+# extracted netlists of cells at tt_025C_1v80
+proc tables_simulate {name cells instances points} {
+    set netlists [bench_extracted $cells]
+    set header [concat [bench_kit $zr::gmin] [lmap netlist $netlists {string cat ".include " $netlist}]]
+    set run [bench_run tables_bench $name [bench_text [tables::deck $cells $netlists $points] $header] \
+        [tables::figures [tables::instances $cells] $points]]
+    return [tables::simulated $instances [dict get $run values] $points]
+}
+
+# each cell's greatest share at each kind of point, against the Liberty that pattern names
+proc tables_worst {name instances simulated points pattern} {
+    set saved $tables::liberty
+    set tables::liberty $pattern
+    set outcome [catch {
+        lassign [tables::sta_files $instances $::tables_corner $points] verilog script queries
+        set readings [tables::read_sta [tables::run_sta [scratch tables_bench $name] $verilog $script] $queries]
+        lassign [tables::compare $simulated $queries $readings $points] rows worst
+    } message]
+    set tables::liberty $saved
+    if {$outcome} {
+        error $message
+    }
+    return $worst
+}
+
 # zr_aoi21_1's Liberty from before every edge started from a settled input
 # (tests/cases/tables/zr_aoi21_1__tt_025C_1v80__unsettled.lib) misses at the lightest load, where the pull-up's
 # inner node must first recharge, and the Liberty that the characteriser writes now holds there.
 case tables_bench/unsettled_liberty_misses {
-    set netlists [bench_extracted zr_aoi21_1]
     set points {settled 0 0 settled last 0}
     set instances [lsearch -all -inline -glob [tables::instances zr_aoi21_1] {*pin A1*}]
-    set run [bench_run tables_bench unsettled [bench_text [tables::deck zr_aoi21_1 $netlists $points] \
-        [concat [bench_kit $zr::gmin] [list ".include [lindex $netlists 0]"]]] \
-        [tables::figures [tables::instances zr_aoi21_1] $points]]
-    set simulated [tables::simulated $instances [dict get $run values] $points]
-    set saved $tables::liberty
-    set shares [dict create]
-    foreach {kind pattern} {unsettled tests/cases/tables/{cell}__{corner}__unsettled.lib now lib/{corner}/{cell}.lib} {
-        set tables::liberty $pattern
-        set outcome [catch {
-            lassign [tables::sta_files $instances $::tables_corner $points] verilog script queries
-            set readings [tables::read_sta [tables::run_sta [scratch tables_bench sta_$kind] $verilog $script] $queries]
-            lassign [tables::compare $simulated $queries $readings $points] rows worst
-        } message]
-        set tables::liberty $saved
-        if {$outcome} {
-            error $message
-        }
-        dict set shares $kind [dict get $worst zr_aoi21_1 settled]
-    }
-    expect {[dict get $shares unsettled] > 2.0} $shares
-    expect {[dict get $shares now] <= 1.0} $shares
+    set simulated [tables_simulate unsettled zr_aoi21_1 $instances $points]
+    set old [tables_worst sta_unsettled $instances $simulated $points tests/cases/tables/{cell}__{corner}__unsettled.lib]
+    set now [tables_worst sta_settled $instances $simulated $points lib/{corner}/{cell}.lib]
+    expect {[dict get $old zr_aoi21_1 settled] > 2.0} $old
+    expect {[dict get $now zr_aoi21_1 settled] <= 1.0} $now
+}
+
+# zr_inv_2's Liberty on the kit's seven slews and seven loads (tests/cases/tables/zr_inv_2__tt_025C_1v80__coarse.lib)
+# draws a straight line between 0.6507 and 1.5 ns where the fall delay bends, so OpenSTA's reading at 0.988 ns and
+# 4.731 fF misses ngspice by more than the allowance. On the characteriser's axes now both values are index points.
+case tables_bench/coarse_liberty_misses_between {
+    set points {between 9 4}
+    lassign [lindex [tables::point_list $points] 0] name kind slew_position load_position slew
+    set load [tables::load zr_inv_2 $load_position]
+    expect {$slew == 0.988 && abs($load - 0.004731) < 1e-6} "the point is $slew ns and $load pF, not 0.988 ns and 0.004731 pF"
+    set instances [tables::instances zr_inv_2]
+    set simulated [tables_simulate coarse zr_inv_2 $instances $points]
+    set old [tables_worst sta_coarse $instances $simulated $points tests/cases/tables/{cell}__{corner}__coarse.lib]
+    set now [tables_worst sta_dense $instances $simulated $points lib/{corner}/{cell}.lib]
+    expect {[dict get $old zr_inv_2 between] > 1.3} $old
+    expect {[dict get $now zr_inv_2 between] <= 1.0} $now
 }

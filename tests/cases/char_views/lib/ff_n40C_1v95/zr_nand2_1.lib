@@ -39,8 +39,8 @@ library ("test_ff_n40C_1v95") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.1, 2.101, 2.102, 2.103, 2.104", \
                            "2.11, 2.111, 2.112, 2.113, 2.114", \
                            "2.12, 2.121, 2.122, 2.123, 2.124", \
@@ -48,8 +48,8 @@ library ("test_ff_n40C_1v95") {
                            "2.14, 2.141, 2.142, 2.143, 2.144");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.2, 2.201, 2.202, 2.203, 2.204", \
                            "2.21, 2.211, 2.212, 2.213, 2.214", \
                            "2.22, 2.221, 2.222, 2.223, 2.224", \
@@ -57,8 +57,8 @@ library ("test_ff_n40C_1v95") {
                            "2.24, 2.241, 2.242, 2.243, 2.244");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.3, 2.301, 2.302, 2.303, 2.304", \
                            "2.31, 2.311, 2.312, 2.313, 2.314", \
                            "2.32, 2.321, 2.322, 2.323, 2.324", \
@@ -66,8 +66,8 @@ library ("test_ff_n40C_1v95") {
                            "2.34, 2.341, 2.342, 2.343, 2.344");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.4, 2.401, 2.402, 2.403, 2.404", \
                            "2.41, 2.411, 2.412, 2.413, 2.414", \
                            "2.42, 2.421, 2.422, 2.423, 2.424", \
@@ -80,8 +80,8 @@ library ("test_ff_n40C_1v95") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.5, 2.501, 2.502, 2.503, 2.504", \
                            "2.51, 2.511, 2.512, 2.513, 2.514", \
                            "2.52, 2.521, 2.522, 2.523, 2.524", \
@@ -89,8 +89,8 @@ library ("test_ff_n40C_1v95") {
                            "2.54, 2.541, 2.542, 2.543, 2.544");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.6, 2.601, 2.602, 2.603, 2.604", \
                            "2.61, 2.611, 2.612, 2.613, 2.614", \
                            "2.62, 2.621, 2.622, 2.623, 2.624", \
@@ -98,8 +98,8 @@ library ("test_ff_n40C_1v95") {
                            "2.64, 2.641, 2.642, 2.643, 2.644");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.7, 2.701, 2.702, 2.703, 2.704", \
                            "2.71, 2.711, 2.712, 2.713, 2.714", \
                            "2.72, 2.721, 2.722, 2.723, 2.724", \
@@ -107,8 +107,8 @@ library ("test_ff_n40C_1v95") {
                            "2.74, 2.741, 2.742, 2.743, 2.744");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("2.8, 2.801, 2.802, 2.803, 2.804", \
                            "2.81, 2.811, 2.812, 2.813, 2.814", \
                            "2.82, 2.821, 2.822, 2.823, 2.824", \

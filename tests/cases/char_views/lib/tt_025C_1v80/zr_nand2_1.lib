@@ -41,8 +41,8 @@ library ("test_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.1, 0.101, 0.102, 0.103, 0.104", \
                            "0.11, 0.111, 0.112, 0.113, 0.114", \
                            "0.12, 0.121, 0.122, 0.123, 0.124", \
@@ -50,8 +50,8 @@ library ("test_tt_025C_1v80") {
                            "0.14, 0.141, 0.142, 0.143, 0.144");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.2, 0.201, 0.202, 0.203, 0.204", \
                            "0.21, 0.211, 0.212, 0.213, 0.214", \
                            "0.22, 0.221, 0.222, 0.223, 0.224", \
@@ -59,8 +59,8 @@ library ("test_tt_025C_1v80") {
                            "0.24, 0.241, 0.242, 0.243, 0.244");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.3, 0.301, 0.302, 0.303, 0.304", \
                            "0.31, 0.311, 0.312, 0.313, 0.314", \
                            "0.32, 0.321, 0.322, 0.323, 0.324", \
@@ -68,8 +68,8 @@ library ("test_tt_025C_1v80") {
                            "0.34, 0.341, 0.342, 0.343, 0.344");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.4, 0.401, 0.402, 0.403, 0.404", \
                            "0.41, 0.411, 0.412, 0.413, 0.414", \
                            "0.42, 0.421, 0.422, 0.423, 0.424", \
@@ -82,8 +82,8 @@ library ("test_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.5, 0.501, 0.502, 0.503, 0.504", \
                            "0.51, 0.511, 0.512, 0.513, 0.514", \
                            "0.52, 0.521, 0.522, 0.523, 0.524", \
@@ -91,8 +91,8 @@ library ("test_tt_025C_1v80") {
                            "0.54, 0.541, 0.542, 0.543, 0.544");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.6, 0.601, 0.602, 0.603, 0.604", \
                            "0.61, 0.611, 0.612, 0.613, 0.614", \
                            "0.62, 0.621, 0.622, 0.623, 0.624", \
@@ -100,8 +100,8 @@ library ("test_tt_025C_1v80") {
                            "0.64, 0.641, 0.642, 0.643, 0.644");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.7, 0.701, 0.702, 0.703, 0.704", \
                            "0.71, 0.711, 0.712, 0.713, 0.714", \
                            "0.72, 0.721, 0.722, 0.723, 0.724", \
@@ -109,8 +109,8 @@ library ("test_tt_025C_1v80") {
                            "0.74, 0.741, 0.742, 0.743, 0.744");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
-                    index_2("0.001, 0.002, 0.004, 0.008, 0.016");
+                    index_1("0.01, 0.02, 0.05, 0.1225, 0.2");
+                    index_2("0.001, 0.002, 0.005, 0.01, 0.1");
                     values("0.8, 0.801, 0.802, 0.803, 0.804", \
                            "0.81, 0.811, 0.812, 0.813, 0.814", \
                            "0.82, 0.821, 0.822, 0.823, 0.824", \

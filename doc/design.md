@@ -211,8 +211,8 @@ its own ngspice process with one thread, in its own folder under `build/char/`, 
 
 | Item | Value |
 |---|---|
-| Input slews (20% to 80%, ns) | 0.01, 0.0231, 0.0531, 0.1225, 0.2823, 0.6507, 1.5, as the kit's tables |
-| Loads (pF) | seven, geometric from 0.0005 pF to the cell's largest load |
+| Input slews (20% to 80%, ns) | 0.01, 0.0231, 0.0531, 0.0807, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.217, 1.5: the kit's seven and five more |
+| Loads (pF) | fourteen on a geometric scale from 0.0005 pF (position 0) to the cell's largest load (position 6), at the positions 0, 1, 1.5, 2, 2.5, 2.75, 3, 3.25, 3.5, 4, 4.5, 5, 5.5 and 6 |
 | Largest load | where the slowest output edge reaches about 1.5 ns at tt_025C_1v80 (0.11 pF for `zr_inv_2`, 0.06 for `zr_buf_1`, 0.055 for `zr_nand2_1`, 0.028 for `zr_nor2_1`, 0.027 for `zr_aoi21_1`) |
 | Delay | input 50% to output 50% |
 | Transition | output 20% to 80% |
@@ -220,7 +220,7 @@ its own ngspice process with one thread, in its own folder under `build/char/`, 
 | Time step | at most a tenth of the input's ramp, between 1.2 and 5 ps |
 
 Each cell and corner has one static deck and one arc deck for each input pin and side state (the values of
-the other inputs) in which the pin switches an output. An arc deck runs two transients at each of the 49 table
+the other inputs) in which the pin switches an output. An arc deck runs two transients at each of the 168 table
 points, one in which the input rises and one in which it falls. Each starts from the operating point with the
 input at its other level, so every inner node has settled before the edge, as on a path whose input has been
 still. This matters where a cell holds a node that the output's last edge leaves behind. In `zr_aoi21_1` the
@@ -233,11 +233,21 @@ state, whose delay, transition and energy go into the tables.
 | Figure | How it is measured |
 |---|---|
 | Leakage | the current that VPWR and VPB deliver at the operating point of each input state, times VDD, with abstol at 1e-20 A. `cell_leakage_power` is the mean over the states |
-| Pin capacitance | the charge that the input's source delivers over the edge's window, over VDD, at the typical point (3, 3); the greatest over the side states |
+| Pin capacitance | the charge that the input's source delivers over the edge's window, over VDD, at the typical point (0.1225 ns and the load at position 3, index (4, 6)); the greatest over the side states |
 | Internal energy | the energy that VPWR and VPB deliver over the edge's window, less the leakage of the state after the edge over that window, less the load's CV2 where the output rises |
 
-The whole run is 54 decks. On this machine (8 cores) `tclsh char/char.tcl` took 52 s of wall time and 6 min
-30 s of CPU time, of which some 5 min is ngspice reading the models, about 5.5 s a deck.
+The whole run is 54 decks. On this machine (8 cores) `tclsh char/char.tcl` took 1 min 46 s of wall time and
+13 min 1 s of CPU time, of which some 5 min is ngspice reading the models, about 5.5 s a deck.
+
+The axes are denser than the kit's because OpenSTA reads a table between its index points by bilinear
+interpolation, and the delay of these cells is far from linear in slew and load where the output switches while
+the input is still ramping. At ff_n40C_1v95 the fall delay of `zr_inv_2` even turns negative at slow slews and
+light loads. On the kit's seven slews and seven whole load positions, OpenSTA read the fall delay of `zr_inv_2`
+at 0.988 ns and 4.731 fF as 105.7 ps against 114.4 ps in ngspice at tt_025C_1v80, and every logic cell missed
+by up to 2.6 times the allowance at ff_n40C_1v95. The added points came from a sweep of every arc at 25 slews
+and 25 loads at the three corners, each edge from a settled input. Keeping the kit's seven slews and the seven
+whole load positions, points were added until the bilinear reading between them stayed within 0.6 of the
+allowance. That sweep was run once by hand and is not kept, and the tables bench below holds the result.
 
 The step of 1.2 ps is not 1 ps because with a largest step of exactly 1 ps ngspice 45 stopped some runs with
 "timestep too small" at a corner of the input's ramp. A stand-in inverter whose switch is abrupt
@@ -337,15 +347,22 @@ compared entry to `tables.csv` in the run's folder.
 | Points | Where | Rows |
 |---|---|---|
 | settled | the first and the last input slew (0.01 and 1.5 ns) at the lightest load | `tables_settled_<cell>`, at most 1 |
+| between | the middle of every slew interval at the load positions 0.5, 4.5, 8.5 and 12.5 (counted in indices), and the middle of every load interval at the first, the typical and the last slew: 83 points | `tables_between_<cell>`, at most 1 |
 
-The rows are the project's own, in `signoff/zr.toml`. `signoff sim signoff/zr.toml tables` gives every cell at
-most 0.02 of the allowance at every corner (`zr_aoi21_1`, A2 to Y rise transition at 0.01 ns: 140.0 ps in the
-Liberty against 139.9 ps). The inverter and buffer hold within 0.014, so the bench and the characteriser measure
-alike where no inner node is left behind. `tests/test_tables_bench.tcl` holds the bench's delays and transitions
+The rows are the project's own, in `signoff/zr.toml`. The bench runs 170 transients a corner, and
+`signoff sim signoff/zr.toml tables` took 2 min 18 s of wall time and 6 min 31 s of CPU time on this machine,
+the three corners side by side. It gives every cell at most 0.02 of the allowance at the settled points
+(`zr_aoi21_1`, A2 to Y rise transition at 0.01 ns: 140.0 ps in the Liberty against 139.9 ps) and at most 0.58
+between index points (`zr_inv_2`, cell_fall at tt_025C_1v80, 0.80 ns and 0.78 fF: 33.6 ps read against
+34.8 ps). The inverter and buffer hold within 0.014 at the settled points, so the bench and the characteriser
+measure alike where no inner node is left behind. A run by hand with the points widened to the middle of every
+interval of both axes and of every cell between them (453 points, 10 min a corner) gave the same greatest share,
+0.58, at the same place. `tests/test_tables_bench.tcl` holds the bench's delays and transitions
 on the stand-in inverter within 2% of R C ln 2 and R C ln 4, OpenSTA's readings against a bilinear interpolation
-by hand, and keeps the Liberty of `zr_aoi21_1` written before the arc decks started each edge from a settled
-input. Against it the bench reads 2.7 times the allowance at tt_025C_1v80 (A1 to Y rise transition at 1.5 ns,
-249.0 ps in that Liberty against 219.2 ps).
+by hand, and keeps two earlier Liberty files. Against `zr_aoi21_1`'s, written before the arc decks started each
+edge from a settled input, the bench reads 2.7 times the allowance at tt_025C_1v80 (A1 to Y rise transition at
+1.5 ns, 249.0 ps in that Liberty against 219.2 ps). Against `zr_inv_2`'s on the kit's seven slews and seven
+loads it reads 1.5 times the allowance at 0.988 ns and 4.731 fF, where both values are index points now.
 
 ## Faults planted so far
 

@@ -48,7 +48,7 @@ The margin is the peer's current less ours, in the state where it is least.
 
 ## Timing
 
-Every arc is given at the typical point of the tables, index (3, 3) counted from 0, which stands for an input slew of 0.1225 ns and a load of 0.0074162 pF. A delay runs from the input's 50% to the output's 50%, and a transition from 20% to 80% of the supply.
+Every arc is given at the typical point of the tables, index (4, 6) counted from 0, which stands for an input slew of 0.1225 ns and a load of 0.0074162 pF. A delay runs from the input's 50% to the output's 50%, and a transition from 20% to 80% of the supply.
 
 ### zr_inv_2
 
