@@ -158,7 +158,7 @@ case tables_bench/sta_reading_against_hand {
         set hand [expr {1000.0 * ((1 - $u) * (1 - $v) * [lindex $rows 5 2] + (1 - $u) * $v * [lindex $rows 5 3] \
             + $u * (1 - $v) * [lindex $rows 6 2] + $u * $v * [lindex $rows 6 3])}]
         set read [dict get $readings $instance $edge $figure]
-        expect {abs($read - $hand) < 0.002} "$table at $slew ns and $load pF: OpenSTA read $read ps, by hand $hand ps"
+        expect {abs($read - $hand) < 0.002} "$table at $slew ns and $load pF: OpenSTA read $read ps, the interpolation gives $hand ps"
         set entry [expr {1000.0 * [lindex $rows 3 3]}]
         set read [dict get $readings [lindex $queries 1 0] $edge $figure]
         expect {abs($read - $entry) < 0.002} "$table at index (3, 3): OpenSTA read $read ps, the entry is $entry ps"
@@ -192,9 +192,9 @@ case tables_bench/ideal_inverter_closed_form {
             set delay [dict get $simulated [list ideal_inv A Y $name $edge] delay]
             set transition [dict get $simulated [list ideal_inv A Y $name $edge] transition]
             set hand [expr {$resistance * $load * log(2) * 1e12}]
-            expect {abs($delay - $hand) <= 0.02 * $hand} "$name $edge delay $delay ps, by hand $hand ps"
+            expect {abs($delay - $hand) <= 0.02 * $hand} "$name $edge delay $delay ps, the closed form $hand ps"
             set hand [expr {$resistance * $load * log(4) * 1e12}]
-            expect {abs($transition - $hand) <= 0.02 * $hand} "$name $edge transition $transition ps, by hand $hand ps"
+            expect {abs($transition - $hand) <= 0.02 * $hand} "$name $edge transition $transition ps, the closed form $hand ps"
         }
     }
 }

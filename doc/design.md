@@ -245,9 +245,10 @@ the input is still ramping. At ff_n40C_1v95 the fall delay of `zr_inv_2` even tu
 light loads. On the kit's seven slews and seven whole load positions, OpenSTA read the fall delay of `zr_inv_2`
 at 0.988 ns and 4.731 fF as 105.7 ps against 114.4 ps in ngspice at tt_025C_1v80, and every logic cell missed
 by up to 2.6 times the allowance at ff_n40C_1v95. The added points came from a sweep of every arc at 25 slews
-and 25 loads at the three corners, each edge from a settled input. Keeping the kit's seven slews and the seven
-whole load positions, points were added until the bilinear reading between them stayed within 0.6 of the
-allowance. That sweep was run once by hand and is not kept, and the tables bench below holds the result.
+and 25 loads at the three corners, each edge from a settled input, made once with the tables bench's deck
+generator on a wider point list. Keeping the kit's seven slews and the seven whole load positions, points were
+added until the bilinear reading between them stayed within 0.6 of the allowance. The sweep's script is not
+kept, and the tables bench below holds the result.
 
 The step of 1.2 ps is not 1 ps because with a largest step of exactly 1 ps ngspice 45 stopped some runs with
 "timestep too small" at a corner of the input's ramp. A stand-in inverter whose switch is abrupt
@@ -355,11 +356,11 @@ the three corners side by side. It gives every cell at most 0.02 of the allowanc
 (`zr_aoi21_1`, A2 to Y rise transition at 0.01 ns: 140.0 ps in the Liberty against 139.9 ps) and at most 0.58
 between index points (`zr_inv_2`, cell_fall at tt_025C_1v80, 0.80 ns and 0.78 fF: 33.6 ps read against
 34.8 ps). The inverter and buffer hold within 0.014 at the settled points, so the bench and the characteriser
-measure alike where no inner node is left behind. A run by hand with the points widened to the middle of every
-interval of both axes and of every cell between them (453 points, 10 min a corner) gave the same greatest share,
-0.58, at the same place. `tests/test_tables_bench.tcl` holds the bench's delays and transitions
+measure alike where no inner node is left behind. A run with the bench's points widened to the middle of every
+interval of both axes and of every cell between them (453 points, 10 min a corner, not committed) gave the same
+greatest share, 0.58, at the same place. `tests/test_tables_bench.tcl` holds the bench's delays and transitions
 on the stand-in inverter within 2% of R C ln 2 and R C ln 4, OpenSTA's readings against a bilinear interpolation
-by hand, and keeps two earlier Liberty files. Against `zr_aoi21_1`'s, written before the arc decks started each
+worked out in the test, and keeps two earlier Liberty files. Against `zr_aoi21_1`'s, written before the arc decks started each
 edge from a settled input, the bench reads 2.7 times the allowance at tt_025C_1v80 (A1 to Y rise transition at
 1.5 ns, 249.0 ps in that Liberty against 219.2 ps). Against `zr_inv_2`'s on the kit's seven slews and seven
 loads it reads 1.5 times the allowance at 0.988 ns and 4.731 fF, where both values are index points now.
