@@ -86,7 +86,7 @@ build/datasheets/physical.stamp: build/bench/stamp char/datasheet_physical.tcl c
 
 HD_LIBS := $(CORNERS:%=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%.lib)
 
-build/datasheets/stamp: build/lib/stamp build/bench/stamp char/datasheet.tcl char/liberty_read.tcl $(HD_LIBS)
+build/datasheets/stamp: build/lib/stamp build/bench/stamp char/datasheet.tcl char/liberty_read.tcl benches/deck.tcl $(HD_LIBS)
 	tclsh char/datasheet.tcl build/signoff/zr.sim.leakage/spec/leakage
 	touch $@
 

@@ -40,30 +40,13 @@ proc leakage::hd_path {} {
     return [deck::hd_netlist]
 }
 
-# whether a netlist file holds a .subckt of the cell
-proc leakage::holds {path cell} {
-    set text [deck::read_file $path "the ports of $cell"]
-    return [regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s" $text]
-}
-
-# The ports of a cell from the first of netlists that holds it, and else from path. Tests pass their stand-ins
-# as netlists.
-proc leakage::ports {cell path netlists} {
-    foreach netlist $netlists {
-        if {[leakage::holds $netlist $cell]} {
-            return [cells::ports $netlist $cell]
-        }
-    }
-    return [cells::ports $path $cell]
-}
-
 proc leakage::own_ports {cell {netlists {}}} {
     variable root
-    return [leakage::ports $cell [file join $root cells $cell.spice] $netlists]
+    return [deck::ports $cell [file join $root cells $cell.spice] $netlists]
 }
 
 proc leakage::peer_ports {peer {netlists {}}} {
-    return [leakage::ports $peer [leakage::hd_path] $netlists]
+    return [deck::ports $peer [leakage::hd_path] $netlists]
 }
 
 # the sky130_fd_sc_hd cell beside a cell, "" for none

@@ -87,16 +87,10 @@ proc tables::load {cell position} {
     return [tables::axis_value [decks::loads [cells::get $cell max_load]] $position]
 }
 
-# The ports of a cell from the first of netlists that holds it, else from its schematic. Tests pass stand-ins.
+# the ports of a cell from the first of netlists that holds it, else from its schematic
 proc tables::ports {cell netlists} {
     variable root
-    foreach netlist $netlists {
-        set text [deck::read_file $netlist "the ports of $cell"]
-        if {[regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s" $text]} {
-            return [cells::ports $netlist $cell]
-        }
-    }
-    return [cells::ports [file join $root cells $cell.spice] $cell]
+    return [deck::ports $cell [file join $root cells $cell.spice] $netlists]
 }
 
 # Every arc and side state of the cells as an instance: {tag cell pin output sense side ports}

@@ -8,31 +8,12 @@ namespace eval tables {
     variable liberty lib/{corner}/{cell}.lib
 }
 
-# The figures that a run printed to its log, as "name = number" lines, for every expected name. Other lines are
-# ngspice's own.
+# The figures that a run printed to its log as "name = number" lines, for every expected name
 proc tables::read_log {path expected} {
-    set text [deck::read_file $path "the bench's figures"]
-    set wanted [dict create]
-    foreach name $expected {
-        dict set wanted $name 1
-    }
+    set log [deck::read_log $path "the tables bench"]
     set values [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\S+)\s+=\s+(.*?)\s*$} $line -> name value] || ![dict exists $wanted $name]} {
-            continue
-        }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "$path: $name has the value '$value', which is not a number"
-        }
-        if {[dict exists $values $name]} {
-            error "$path: $name is printed twice"
-        }
-        dict set values $name $value
-    }
     foreach name $expected {
-        if {![dict exists $values $name]} {
-            error "$path has no $name"
-        }
+        dict set values $name [deck::figure $log $path "the tables bench" $name]
     }
     return $values
 }

@@ -6,6 +6,7 @@ source [file join $here .. tech zr_template.tcl]
 source [file join $here liberty_read.tcl]
 source [file join $here cells.tcl]
 source [file join $here decks.tcl]
+source [file join $here .. benches deck.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
@@ -65,63 +66,6 @@ proc datasheet::check_corner {corner} {
     if {![dict exists $zr::corners $corner]} {
         error "$corner is no corner of the template (its corners: [join [dict keys $zr::corners] {, }])"
     }
-}
-
-# The figures of a run log: {values reasons twice}. values maps a name printed as "name = value" to its text,
-# reasons maps a name printed as "name not printed: reason" to the reason, and twice lists names printed more
-# than once.
-proc datasheet::read_log {path label} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set values [dict create]
-    set reasons [dict create]
-    set twice {}
-    set errors {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s*(.*)$} $line -> name value]} {
-            set target values
-            set value [string trim $value]
-        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*) not printed: (.*)$} $line -> name value]} {
-            set target reasons
-            set value [string trim $value]
-        } else {
-            if {[regexp {^\s*Error\M} $line]} {
-                lappend errors [string trim $line]
-            }
-            continue
-        }
-        if {[dict exists $values $name] || [dict exists $reasons $name]} {
-            lappend twice $name
-        }
-        dict set $target $name $value
-    }
-    if {[llength $errors]} {
-        error "$label: $path holds an ngspice error ([lindex $errors 0]), so its figures are not taken"
-    }
-    return [list $values $reasons $twice]
-}
-
-# One figure of a log as a number. When optional names a variable, a figure that the bench says it did not
-# print gives {}, and its reason goes into that variable.
-proc datasheet::figure {log path label name {optional ""}} {
-    lassign $log values reasons twice
-    if {$name in $twice} {
-        error "$label: $name is printed more than once in $path"
-    }
-    if {![dict exists $values $name]} {
-        if {$optional ne "" && [dict exists $reasons $name]} {
-            upvar 1 $optional reason
-            set reason [dict get $reasons $name]
-            return {}
-        }
-        error "$label: $path has no figure $name"
-    }
-    set value [dict get $values $name]
-    if {![liberty_read::is_number $value]} {
-        error "$label: $name is '$value' in $path, which is not a number"
-    }
-    return $value
 }
 
 # What the page takes from one cell's Liberty at one corner: a dict of area, inputs, outputs (pin to
@@ -320,8 +264,8 @@ proc datasheet::state_leakage {log path label cell state} {
     set stem [expr {$state eq "" ? $cell : "${cell}_$state"}]
     set peer [expr {$state eq "" ? "${cell}_peer" : "${cell}_peer_$state"}]
     set reason ""
-    set ratio [datasheet::figure $log $path $label ${stem}_ratio reason]
-    return [list [datasheet::figure $log $path $label ${stem}_fa] [datasheet::figure $log $path $label ${peer}_fa] $ratio $reason]
+    set ratio [deck::figure $log $path $label ${stem}_ratio reason]
+    return [list [deck::figure $log $path $label ${stem}_fa] [deck::figure $log $path $label ${peer}_fa] $ratio $reason]
 }
 
 # Every figure of one cell's page. corners: the corners in page order; lib: the folder of <corner>/<cell>.lib;
@@ -362,15 +306,15 @@ proc datasheet::figures {cell corners lib logs kit} {
         if {![file readable $path]} {
             error "$label: the leakage bench's log $path is not there (signoff sim signoff/zr.toml leakage writes it)"
         }
-        set log [datasheet::read_log $path $label]
+        set log [deck::read_log $path $label]
         foreach state $states {
             dict set leakage $corner $state [datasheet::state_leakage $log $path $label $cell $state]
         }
-        set index [datasheet::figure $log $path $label ${cell}_margin_state]
+        set index [deck::figure $log $path $label ${cell}_margin_state]
         if {![string is integer -strict $index] || $index < 0 || $index >= [llength $states]} {
             error "$label: ${cell}_margin_state is $index in $path, which is no state's index"
         }
-        dict set margins $corner [list [datasheet::figure $log $path $label ${cell}_margin_fa] [lindex $states $index]]
+        dict set margins $corner [list [deck::figure $log $path $label ${cell}_margin_fa] [lindex $states $index]]
     }
 
     # the peer's arcs, where the cell has any

@@ -60,15 +60,15 @@ proc physical::read_figures {cell corner runs names {optional {}}} {
             if {![file readable $path]} {
                 error "$label: the $bench bench's log $path is not there (signoff sim signoff/zr.toml $bench writes it)"
             }
-            dict set logs $path [datasheet::read_log $path $label]
+            dict set logs $path [deck::read_log $path $label]
         }
         set log [dict get $logs $path]
         if {$name in $optional} {
             set reason ""
-            dict set values $name [datasheet::figure $log $path $label $name reason]
+            dict set values $name [deck::figure $log $path $label $name reason]
             dict set reasons $name $reason
         } else {
-            dict set values $name [datasheet::figure $log $path $label $name]
+            dict set values $name [deck::figure $log $path $label $name]
         }
     }
     return [list $values $reasons $files]

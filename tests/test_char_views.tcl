@@ -517,7 +517,7 @@ case char_views/leakage_liberty_against_bench {
     if {![file readable $log]} {
         error "$log is not there (signoff sim signoff/zr.toml leakage writes it)"
     }
-    set bench_fa [datasheet::figure [datasheet::read_log $log "zr_inv_2 at $views_typical"] $log "zr_inv_2 at $views_typical" zr_inv_2_0_fa]
+    set bench_fa [deck::figure [deck::read_log $log "zr_inv_2 at $views_typical"] $log "zr_inv_2 at $views_typical" zr_inv_2_0_fa]
     set bench_nw [expr {$bench_fa * 1e-15 * $vdd * 1e9}]
     set ratio [expr {$liberty_nw / $bench_nw}]
     expect {abs($ratio - 1.0) <= 0.02} "zr_inv_2 with A=0 at $views_typical: the Liberty's $liberty_nw nW is [format %.4f $ratio] times the bench's $bench_fa fA times $vdd V ($bench_nw nW), not within 2%"

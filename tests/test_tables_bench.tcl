@@ -93,15 +93,17 @@ case tables_bench/log_refusals {
     set folder [scratch tables_bench log]
     set path [file join $folder run.log]
     tables_write $path "Note: ngspice's own line\na_ps = 12.5\nb_ps = 1.0x\n"
-    expect_error "*b_ps has the value '1.0x'*" { tables::read_log $path {a_ps b_ps} }
+    expect_error "*b_ps is '1.0x' in *, which is not a number" { tables::read_log $path {a_ps b_ps} }
     tables_write $path "a_ps = 12.5\na_ps = 12.6\n"
-    expect_error "*a_ps is printed twice*" { tables::read_log $path {a_ps} }
+    expect_error "*a_ps is printed more than once*" { tables::read_log $path {a_ps} }
     tables_write $path "a_ps = 12.5\n"
-    expect_error "*run.log has no b_ps" { tables::read_log $path {a_ps b_ps} }
-    tables_write $path "a_ps = nan\n"
-    expect_error "*a_ps has the value 'nan'*" { tables::read_log $path {a_ps} }
-    expect_error "*nothing.log is not there*" { tables::read_log [file join $folder nothing.log] {a_ps} }
+    expect_error "*run.log has no figure b_ps" { tables::read_log $path {a_ps b_ps} }
     expect {[tables::read_log $path {}] eq ""}
+    tables_write $path "a_ps = nan\n"
+    expect_error "*a_ps is 'nan'*" { tables::read_log $path {a_ps} }
+    tables_write $path "a_ps = 12.5\nError: measure a failed\n"
+    expect_error "*holds an ngspice error*" { tables::read_log $path {a_ps} }
+    expect_error "*nothing.log is not there*" { tables::read_log [file join $folder nothing.log] {a_ps} }
 }
 
 set tables_sta_arc "A ^ -> Y v\nDelay = 0.05\n\nSlew = 0.02\nA v -> Y ^\nDelay = 0.07\nSlew = 0.03\n"
